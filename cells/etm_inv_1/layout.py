@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# layout.py: etm_inv_1 placement and routes
+# ----------------------------------------------------------------------------
+
+from etchmargin import pcells, template
+from etchmargin.pcells import rule
+
+
+def device(spec, name):
+    return next(item for item in spec.devices if item.name == name)
+
+
+def draw(spec):
+    row = pcells.row(spec.name, spec.sites, "logic")
+    width = spec.sites * template.SITE_WIDTH
+    tracks = template.li1_tracks(width)
+    nmos_spec, pmos_spec = device(spec, "MN0"), device(spec, "MP0")
+    cuts = spec.contacts["diffusion"]
+
+    nmos, nmos_shape = pcells.mos("nfet_01v8", nmos_spec.w, nmos_spec.l, nmos_spec.fingers, cuts)
+    pmos, pmos_shape = pcells.mos("pfet_01v8", pmos_spec.w, pmos_spec.l, pmos_spec.fingers, cuts)
+    cut = rule("licon.1")
+
+    # input pin column
+    # The gate licon is held far enough in from the left edge that its poly
+    # pad keeps half of poly.2 to the edge.
+    licon_x0 = max(tracks[0] - cut / 2, rule("poly.2") / 2 + rule("licon.8"))
+    pin_x0, pin_x1 = licon_x0, licon_x0 + cut
+
+    # devices
+    offset = pcells.snap(pin_x1 + rule("li.3") - nmos_shape.terminals[0].x0)
+    nmos_y = template.NMOS_BAND[1] - nmos_spec.w
+    pmos_y = template.PMOS_BAND[0]
+    row.place(nmos, offset, nmos_y)
+    row.place(pmos, offset, pmos_y)
+    source_n, drain_n = nmos_shape.terminals
+    source_p, drain_p = pmos_shape.terminals
+
+    # gate and its contact
+    gate_x0, gate_x1 = (offset + x for x in nmos_shape.gates[0])
+    licon_y0, licon_y1 = template.GATE_LICON_Y
+    row.rect("poly.drawing", gate_x0, template.NMOS_BAND[1], gate_x1, template.PMOS_BAND[0])
+    row.rect("poly.drawing", pin_x0 - rule("licon.8"), licon_y0 - rule("licon.8a"),
+             gate_x1, licon_y1 + rule("licon.8a"))
+    row.rect("licon1.drawing", pin_x0, licon_y0, pin_x1, licon_y1)
+    row.pin("A", pin_x0, template.met1_tracks()[2] - 0.185, pin_x1, template.met1_tracks()[5] + 0.065)
+
+    # sources to the rails
+    row.rect("li1.drawing", offset + source_n.x0, 0, offset + source_n.x1, nmos_y + source_n.y1)
+    row.rect("li1.drawing", offset + source_p.x0, pmos_y + source_p.y0,
+             offset + source_p.x1, template.ROW_HEIGHT)
+
+    # output column
+    output_x1 = tracks[-1] + template.RAIL_LI1_HALF
+    row.pin("Y", offset + drain_n.x0, nmos_y + drain_n.y0, output_x1, pmos_y + drain_p.y1)
+    return row.component

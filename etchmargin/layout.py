@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# layout.py: build a cell's GDS from its layout script
+# ----------------------------------------------------------------------------
+
+import importlib.util
+
+from etchmargin import ROOT, output, spec as cellspec
+from etchmargin.errors import BuildError
+
+
+def load_script(name):
+    path = ROOT / "cells" / name / "layout.py"
+    if not path.exists():
+        raise BuildError("no layout script", path)
+    module_spec = importlib.util.spec_from_file_location(f"etm_layout_{name}", path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    if not hasattr(module, "draw"):
+        raise BuildError("layout script has no draw(spec)", path)
+    return module
+
+
+def build(name, target=None):
+    """Draw one cell and write build/gds/CELL.gds whole or not at all."""
+    spec = cellspec.load(ROOT / "cells" / name / "spec.toml")
+    component = load_script(name).draw(spec)
+    component.flatten()
+    target = target or ROOT / "build" / "gds" / f"{name}.gds"
+    temporary = output.temporary_beside(target, ".gds")
+    try:
+        component.write_gds(temporary)
+        output.replace_from(temporary, target)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return target

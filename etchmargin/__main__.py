@@ -9,7 +9,8 @@ from etchmargin import ROOT, mag, netlist, spec, verilog
 from etchmargin.errors import BuildError
 from etchmargin.output import write_text
 
-USAGE = "usage: python -m etchmargin {netlist|verilog|abstract|mag|layout|views} [CELL ...]"
+USAGE = ("usage: python -m etchmargin {netlist|verilog|abstract|mag|layout|views} [CELL ...]\n"
+         "       python -m etchmargin abstract --site")
 
 # released folder and file of one cell, each copied from build/
 VIEWS = (
@@ -103,8 +104,12 @@ def main(arguments):
     stage, cells = arguments[0], arguments[1:]
 
     try:
-        cells = cells or spec.all_cells()
-        written = STAGES[stage](cells)
+        if cells == ["--site"] and stage == "abstract":
+            from etchmargin import lef
+
+            written = [lef.site_lef()]
+        else:
+            written = STAGES[stage](cells or spec.all_cells())
     except BuildError as error:
         print(error, file=sys.stderr)
         return 1

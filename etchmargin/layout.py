@@ -8,8 +8,8 @@ from etchmargin import ROOT, output, spec as cellspec
 from etchmargin.errors import BuildError
 
 
-def load_script(name):
-    path = ROOT / "cells" / name / "layout.py"
+def load_script(name, cells=None):
+    path = (cells or ROOT / "cells") / name / "layout.py"
     if not path.exists():
         raise BuildError("no layout script", path)
     module_spec = importlib.util.spec_from_file_location(f"etm_layout_{name}", path)
@@ -20,10 +20,11 @@ def load_script(name):
     return module
 
 
-def build(name, target=None):
+def build(name, target=None, cells=None):
     """Draw one cell and write build/gds/CELL.gds whole or not at all."""
-    spec = cellspec.load(ROOT / "cells" / name / "spec.toml")
-    component = load_script(name).draw(spec)
+    cells = cells or ROOT / "cells"
+    spec = cellspec.load(cells / name / "spec.toml")
+    component = load_script(name, cells).draw(spec)
     component.flatten()
     target = target or ROOT / "build" / "gds" / f"{name}.gds"
     temporary = output.temporary_beside(target, ".gds")

@@ -153,6 +153,24 @@ def mos(kind, w, l, fingers=1, cuts="max"):
     return sketch.component, shape
 
 
+def mos_for(spec, name):
+    """The device of a cell spec, with any fault reported at its spec line."""
+    from etchmargin import spec as cellspec
+
+    index = next((number for number, item in enumerate(spec.devices) if item.name == name), None)
+    if index is None:
+        raise BuildError(f"no device {name}", spec.path)
+    device = spec.devices[index]
+    band = template.NMOS_BAND if device.type.startswith("nfet") else template.PMOS_BAND
+    try:
+        if device.w > band[1] - band[0] + 1e-9:
+            raise BuildError(f"w = {device.w} does not fit its {band[1] - band[0]:.2f} um band")
+        return mos(device.type, device.w, device.l, device.fingers, spec.contacts["diffusion"])
+    except BuildError as error:
+        line = cellspec.Lines(spec.path.read_text()).table("device", index)
+        raise BuildError(f"device {name}: {error}", spec.path, line) from None
+
+
 # ---- tap --------------------------------------------------------------------
 
 def tap_geometry(length, cuts="max"):

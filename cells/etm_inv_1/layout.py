@@ -6,19 +6,12 @@ from etchmargin import pcells, template
 from etchmargin.pcells import rule
 
 
-def device(spec, name):
-    return next(item for item in spec.devices if item.name == name)
-
-
 def draw(spec):
     row = pcells.row(spec.name, spec.sites, "logic")
     width = spec.sites * template.SITE_WIDTH
     tracks = template.li1_tracks(width)
-    nmos_spec, pmos_spec = device(spec, "MN0"), device(spec, "MP0")
-    cuts = spec.contacts["diffusion"]
-
-    nmos, nmos_shape = pcells.mos("nfet_01v8", nmos_spec.w, nmos_spec.l, nmos_spec.fingers, cuts)
-    pmos, pmos_shape = pcells.mos("pfet_01v8", pmos_spec.w, pmos_spec.l, pmos_spec.fingers, cuts)
+    nmos, nmos_shape = pcells.mos_for(spec, "MN0")
+    pmos, pmos_shape = pcells.mos_for(spec, "MP0")
     cut = rule("licon.1")
 
     # input pin column
@@ -29,7 +22,7 @@ def draw(spec):
 
     # devices
     offset = pcells.snap(pin_x1 + rule("li.3") - nmos_shape.terminals[0].x0)
-    nmos_y = template.NMOS_BAND[1] - nmos_spec.w
+    nmos_y = template.NMOS_BAND[1] - nmos_shape.w
     pmos_y = template.PMOS_BAND[0]
     row.place(nmos, offset, nmos_y)
     row.place(pmos, offset, pmos_y)

@@ -1,0 +1,228 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst: review findings on the library architecture
+.. ----------------------------------------------------------------------------
+
+1  Design review
+================
+
+The library architecture was reviewed once, before any cell was designed,
+by three reviewers who had no part in writing it. They were given only the
+requirements and the library architecture, and each looked for one kind of
+failure across the whole design (ordinary operation, limits and errors, and
+budgets). Concrete cases were worked with the kit's rule decks and device
+models and with short ngspice runs. Ten faults were found. Each was checked
+against the kit's files and fixed in the library architecture, and no
+requirement was eased.
+
+1.1  Findings
+-------------
+
+The findings are listed below with the case that fails, the fix made to the
+library architecture and what covers the finding in the project now.
+Section numbers refer to the library architecture. A part that is not built
+yet is named by its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The template placed nsdm below y = 1.64 µm and psdm above it in every
+       cell. A substrate tap needs P+ and a well tap N+, so etm_tap_1 would
+       either fail the template check or tie nothing.
+     - Blocks sign-off
+     - CORE WELLTAP cells swap the implants, and the template check picks
+       the layout by LEF class (section 5). etm_tap_1 swaps nsdm and psdm
+       inside the row, keeps the logic implant in a 0.19 µm strip along
+       each rail and stops the swapped implants 0.40 µm short of the split
+       at 1.64 µm. A first draft that swapped at the split itself failed
+       nsdm.1, nsdm.2, psdm.1 and psdm.2 of the kit's deck where two
+       implants of one kind met corner to corner. The failure was found by
+       ``signoff run signoff/etchmargin.toml --only drc,abutment``.
+     - signoff drc, lvs and abutment of etm_tap_1 beside etm_inv_1, which
+       pass. A test of the template check on a tap drawn with logic
+       implants is pending (etm:check:template).
+   * - R2
+     - sky130A_mr.drc carries no value for the diffusion enclosure of
+       licon, licon.8, licon.11, licon.14, poly.4, poly.7, poly.8,
+       difftap.8 to difftap.10 or the implant rules, and its licon.5 is
+       another rule. The two-cut threshold (0.04 + 0.17 + 0.17 + 0.17 +
+       0.04 = 0.59 µm) could not be computed.
+     - Blocks the build
+     - Each rule is read from sky130A_mr.drc, then sky130A.lydrc, then the
+       Magic tech file. Every row of the rule table names its source deck,
+       and a rule found in none fails the build (section 3).
+     - In tests/test_rules.py, test_each_deck_read reads a rule from each
+       deck, test_absent_rule_in_no_deck and test_absent_rule_fails fail a
+       rule that no deck carries, and test_licon5_read_from_named_deck and
+       test_licon5_overlap_rule_has_no_value resolve the licon.5 clash by
+       deck. In tests/test_tech.py, test_unknown_rule_fails,
+       test_nokit_fails and test_missing_magic_tech_fails fail a rule or a
+       kit file that is absent.
+   * - R3
+     - The netlist, abstract and views stages wrote cdl/, lef/, lib/ and
+       verilog/ themselves. A spec change pushed without new views was
+       rewritten in CI and compared with itself. The CIN and X4 spec-swap
+       fault would have re-characterised the Liberty and passed arcs, and
+       the datasheet read bench figures that only the last stage makes.
+     - Wrong result
+     - Every stage writes under build/. ``make views`` copies the built
+       views into the committed folders and CI never runs it. signoff reads
+       the committed Liberty, and the datasheet is made after signoff
+       (section 3).
+     - The planted fault stale_cdl_width widens MN0 of etm_inv_1 in its
+       spec from 0.42 to 0.52 µm and leaves cdl/ as it was. It is a
+       ``[[fault]]`` of signoff/etchmargin.toml that must fail rebuilt.
+       The CIN and X4 spec-swap fault is pending
+       (etm:fault:cmpr42_spec_swap).
+   * - R4
+     - An unrestored NMOS-passed high (1.06 V at tt, 0.87 V at ss after
+       1 ns) at an output inverter draws 3.9 µA at 6 ns and 1.0 µA at
+       200 ns, about 50 times the static-current limit of etm_ha_1.
+     - Blocks sign-off
+     - COUT is static CMOS from the buffered rails (section 2), and no
+       output inverter is driven from an unrestored pass node
+       (section 2.1).
+     - Pending (etm:cell:etm_ha_1, etm:bench:static).
+   * - R5
+     - Without fill, gaps of one to three sites leave nwell spacing of 0.10
+       to 1.06 µm against nwell.2a (1.27 µm). ORFS also needs a tie cell
+       for the folded constants and a buffer for port buffering.
+     - Blocks the routed check
+     - The row infrastructure cells are built with the first run of the
+       routed block (section 2).
+     - Pending (etm:cell:etm_fill_1, etm:cell:etm_conb_1,
+       etm:cell:etm_buf_2, etm:cell:etm_inv_4, etchmargin:routed).
+   * - R6
+     - A row keyed etchmargin:CHECK:ITEM for a cell that is not configured
+       fails the run, because nothing fails under it. A key
+       etchmargin:cell:X is refused as naming no check, and rows for the
+       next release could never clear.
+     - Blocks sign-off
+     - signoff keys are used only for items of configured cells that fail
+       now, and every other row takes the project's prefix etm:
+       (section 13).
+     - signoff/pending keys only etchmargin:liberty, etchmargin:arcs and
+       etchmargin:routed to signoff. Every CI run covers the rule, and its
+       verdict is SIGNOFF OPEN, never FAIL, while these rows stand.
+   * - R7
+     - A 7 by 7 grid with every side state screened at five points costs
+       about 1,900 transients of 0.5 s for etm_cmpr42_1 alone at one corner
+       (16 minutes), and about 54 core-minutes for the library at tt and
+       ss, against 15 minutes on 2 cores.
+     - Blocks CI (60 minutes)
+     - A 5 by 5 grid, side states screened at the centre point, full grids
+       for the two slowest states, and jobs split by arc (section 7).
+     - Pending (etm:views:liberty). The timed run comes with the
+       characteriser.
+   * - R8
+     - The restore proof with 30 mismatch samples for each CPL cell and
+       each row meant 192 runs with a model load each (16 core-minutes of
+       loading), plus 160 DC sweeps a run for the compressor.
+     - Blocks CI
+     - All CPL cells in one settle deck and one DC deck, mismatch samples
+       on the settle row only, and a build for each ``[[fault]]`` that
+       remakes only what its patch touches (section 9.2).
+     - Pending (etm:bench:settle). CI prints the measured time of every
+       stage, the signoff run among them. The one fault planted so far
+       rebuilds only build/cdl/etm_inv_1.cdl.
+   * - R9
+     - Magic's latch-up rules want every diffusion within 15 µm of a tap
+       contact, so a tapless cell between two taps can be at most about
+       29 µm wide. About 37 NMOS at 0.48 µm a gate plus 13 diffusion
+       breaks give about 25 µm before relaxed spacing and routing, and the
+       kit platform's tap distance leaves about 27.5 µm between taps.
+     - Blocks sign-off
+     - The template check caps a tapless cell at 28.5 µm (section 5), and
+       the tap distance follows from the latch-up distance and the widest
+       cell (section 12). If etm_cmpr42_1 cannot fit, the library
+       architecture is changed and reviewed again.
+     - etchmargin/template.py fixes TAPLESS_WIDTH_MAX = 28.5, and the row
+       PCell refuses a wider tapless cell with a BuildError
+       (test_tapless_cell_one_site_past_limit_fails in
+       tests/test_pcells.py). The test of the template check and signoff
+       drc of etm_cmpr42_1 between taps are pending (etm:check:template,
+       etm:cell:etm_cmpr42_1).
+   * - R10
+     - Two series 0.42/0.15 NMOS pass a high into 2 fF. At ss, 1.60 V and
+       100 C the node stalls at 0.825 V, the output of a VDD/2 inverter is
+       still at 1.37 V after 4.75 ns, and the keeper never turns on. At tt
+       the restore works (840 ps).
+     - Blocks logic, the restore proof and the routed check
+     - A skewed output inverter and a long keeper (L near 1 µm), sized
+       together from a sweep at ss and checked at tt, sf and fs
+       (section 2.1).
+     - Pending (etm:cell:etm_fa_1w, etm:bench:settle).
+
+The planted spacing and cut faults of section 11 must also be shown once
+to pass the kit's checks, by ``signoff run --only drc,lvs`` on the planted
+copy. Those faults are not planted yet (etm:fault:spacing_below_relaxed,
+etm:fault:spacing_at_kit, etm:fault:cut_removed), so that run has not been
+made.
+
+1.2  Risks and sound points
+---------------------------
+
+The reviewers also named two risks, which the library architecture keeps in
+view rather than fixes.
+
+* The sizing fit may miss its 10% bound on the held-out points, because
+  the latch rather than the RC terms of the delay form sets the rising edge
+  after two series NMOS. Without the latch the node crosses VDD/2 only
+  after 2.15 ns at ss. The sizing study reports every miss.
+* The static-current limit of 1 nA per transistor has a margin of about
+  2.6 at ss and 100 C, where an off pfet_01v8 leaks about 1.7 nA per µm.
+  Cells with many PMOS are watched against it.
+
+The reviewers found sound the CSD coefficient (9245 / 2^15) and the 22-bit
+signed product, the sky130hs tracks against the template, the template's
+vertical spacings, two licon in a 0.70 µm NMOS finger, the latch restore
+against two series NMOS at tt, ss and sf, the noise-margin target, the
+inverter ratio for VDD/2 (about 2.6 to 3.0 at tt), the planted
+poly-contact, latch-cut and label-swap faults opening an LVS net, and
+extraction at 1.4 to 2.5 s per cell.
+
+2  Cases from a second review
+=============================
+
+Two further cases were filed from a reading of the library architecture and
+the specification. Nothing was simulated for them. The parts they concern
+are not built yet, so each case has set a rule for its part and stands as a
+row in signoff/pending.
+
+2.1  Restore yield under mismatch
+---------------------------------
+
+Thirty pass/fail mismatch samples at tt do not bound the yield of a ratioed
+restore. At a failure rate of 2%, all 30 samples still pass with a
+probability of 0.98^30 = 55%, and a block of 50 adders would then work 36%
+of the time. The corners ss, sf and fs run without mismatch.
+
+The restore proof benches do not exist yet. The rule taken into the
+description of the restore proof is to measure a continuous flip margin on
+the worst transitions of each CPL cell, to sample mismatch at ss and sf as
+well as at tt, and to require the mean minus five sigma of the margin to be
+positive. The case is open as etm:bench:flip_margin.
+
+2.2  Relaxed spacing across abutted cells
+-----------------------------------------
+
+Relaxed spacing is never checked between abutted cells. A route 0.085 µm
+from a cell edge beside a neighbour's li1 0.085 µm from its own edge leaves
+0.17 µm. That gap passes the kit's rules and the relaxed deck of each cell
+alone, although the relaxed li.3 is 0.19 µm.
+
+The relaxed DRC does not exist yet. The rule taken into the description of
+the own checks is that the relaxed deck also runs on generated abutments of
+every pair of cells in both flips, and that a planted fault puts a shape
+one grid inside the half-spacing. The case is open as
+etm:check:abutted_relaxed. Note that the row template already keeps every
+shape other than rails, wells and implants at least half the relaxed
+spacing from the side edges. The input pin column of etm_inv_1 is placed by
+that rule, so that its gate contact pad stays half of poly.2 (0.125 µm)
+from the left edge.

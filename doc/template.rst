@@ -1,0 +1,100 @@
+.. ---------------------------------------------------------------------------
+.. template.rst: row template of the etm_ library
+.. ---------------------------------------------------------------------------
+
+===============================
+Row template of the etm\_ cells
+===============================
+
+1 Design
+========
+
+Every cell of the library is drawn on one row template, fixed once in
+``etchmargin/template.py`` and drawn by the ``row`` PCell of
+``etchmargin/pcells.py``. The row is 3.33 um tall, nine met1 pitches, and a
+cell is a whole number of 0.48 um sites (SITE ``etm_core``, SYMMETRY Y). Rails,
+wells, implants and ``areaid.standardc`` come from the row PCell, so a cell's
+own script places devices and routes only.
+
+2 Values
+========
+
+The values below are in um. They were confirmed by the run named in section 5.
+
+=====================  =========================================================
+item                   value
+=====================  =========================================================
+row height             3.33
+site                   ``etm_core``, 0.48 by 3.33, SYMMETRY Y
+cell width             a whole number of sites, at most 28.5 for a tapless cell
+VGND rail              met1, y from -0.24 to 0.24, full cell width
+VPWR rail              met1, y from 3.09 to 3.57, full cell width
+li1 rails              0.17 wide, centred on y = 0 and y = 3.33
+rail stitches          mcon 0.17 square on every li1 pin track
+li1 pin tracks         vertical, x = 0.24 + 0.48 k
+met1 tracks            horizontal, y = 0.185 + 0.37 k
+NMOS band              diffusion y from 0.40 to 1.10 (one finger at most 0.70 wide)
+gate contact band      y from 1.10 to 1.85
+gate licon             y from 1.38 to 1.55
+npc band               y from 1.28 to 1.65, full cell width
+PMOS band              diffusion y from 1.85 to 3.00 (one finger at most 1.15 wide)
+nwell                  y from 1.64 to 3.52, 0.19 past each side edge
+nsdm, psdm             split at y = 1.64, nsdm below, from -0.19, psdm above, to 3.52
+areaid.standardc       the cell box, 0 to width by 0 to 3.33
+=====================  =========================================================
+
+3 Gate contact band
+===================
+
+The poly licon must keep licon.14 (relaxed 0.23) from the NMOS diffusion below
+and licon.9 (relaxed 0.25, Magic's poly contact to P+ diffusion) from the PMOS
+diffusion above. In the 0.75 um band that leaves y from 1.33 to 1.60 for a
+0.17 um cut, and the licon is placed at 1.38 to 1.55 with 0.05 um to spare on
+each side. The npc band encloses it by licon.15 (0.10) and keeps npc.4
+(relaxed 0.12) from both gates, with 0.18 um below and 0.20 um above. The band
+runs the full cell width so that the bands of abutted cells merge.
+
+4 Special cases
+===============
+
+4.1 Side edges
+--------------
+
+Every shape other than rails, wells and implants keeps at least half its
+relaxed spacing from the left and right cell edges, so that any two cells
+abut in either flip at the relaxed value. In etm_inv_1 this places the input
+pin column: its gate licon starts 0.185 um from the edge so that the poly pad
+around it, which extends licon.8 (0.06) past the cut, keeps half of poly.2
+(0.125) from the edge.
+
+4.2 Tap cells
+-------------
+
+A substrate tap needs P+ below the split and a well tap N+ above it, so a
+CORE WELLTAP cell swaps the implants. The logic implant is kept in a 0.19 um
+strip along each rail, so that rows sharing a rail see one implant there, and
+the swapped implants stop 0.40 um short of the split, at y = 1.24 (psdm) and
+y = 2.04 (nsdm). A first draft that swapped at the split itself left each
+implant touching a neighbour's implant of the same kind corner to corner, and
+the kit's deck reported nsdm.1, nsdm.2, psdm.1 and psdm.2 there. The taps are
+enclosed by n/psdm.5b (relaxed 0.15) inside the swapped implants, and the well
+tap by difftap.10 (relaxed 0.21) inside the nwell.
+
+4.3 Pins
+--------
+
+Signal pins are li1 shapes that cover a pin track and cross at least one met1
+track, with a li1.pin box and a label on li1.label in the top cell. Supply
+pins are the met1 rails, labelled VPWR and VGND on met1.label. Logic cells
+label the nwell VPB (nwell.label, with an nwell.pin box under the VPWR rail)
+and the substrate VNB (pwell.label, with a pwell.pin box under the VGND rail).
+etm_tap_1 has VPWR and VGND only.
+
+5 Runs
+======
+
+The template was confirmed on etm_inv_1 and etm_tap_1 by
+``signoff run signoff/etchmargin.toml --only drc,lvs,lef,original,abutment,pex``
+on 2026-12-19, where drc (Magic's full rules and the kit's KLayout deck, each
+cell between two etm_tap_1), abutment (every pair in every flip, in rows that
+share rails), lvs, lef, original and pex passed.

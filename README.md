@@ -1,0 +1,44 @@
+# etchmargin
+
+etchmargin is a standard-cell library for SKY130 (sky130A) on 3.33 um rows with a 0.48 um site. Its central cells are complementary pass-transistor (CPL) adders built for yield: every spacing meets a relaxed rule table whose values are never below the kit's, and every diffusion terminal wide enough for two cuts carries two licon and two mcon. Each cell is generated in Python from `cells/CELL/spec.toml` and `cells/CELL/layout.py` with the project's own gdsfactory PCells, and its CDL is written from the spec, never from the layout. Cell names carry the prefix `etm_`.
+
+## 1 Commands
+
+Two commands do all set-up on a fresh machine. Each creates the virtual environment `.venv` on first use and installs the Python packages into it.
+
+| command      | what it does |
+|--------------|--------------|
+| `make`       | builds every cell under `build/`: rule table, GDS, CDL, LEF, Verilog |
+| `make check` | builds, runs the tests (pytest), runs `signoff run signoff/etchmargin.toml` and prints `signoff/pending` |
+
+`make views` copies the built CDL, LEF and Verilog into the committed folders `cdl/`, `lef/` and `verilog/`. CI never runs it, so a view left stale after a source change fails sign-off. `make mag` writes a Magic view of each cell under `build/mag/`.
+
+CI runs `.ci/run`, which installs the system and Python packages and then calls `make check`.
+
+## 2 Tools
+
+The project needs the tools below on `PATH`, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+
+| tool | use |
+|------|-----|
+| `signoff` | the library's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
+| Magic 8.3, Netgen, KLayout 0.30 | used by `signoff` for DRC, LVS and extraction; Magic also writes `build/mag/` |
+| ngspice 45 | characterisation and benches |
+| Icarus Verilog | Verilog model tests |
+| Python 3.11 | the generator, in `.venv` |
+
+`signoff` is configured in `signoff/etchmargin.toml`, which includes the locked limits file `signoff/etchmargin.limits.toml`. The verdict is `SIGNOFF OPEN` while `signoff/pending` lists items that are not met yet. That list is the one record of everything unmet or not built, and no release is made while it holds a row.
+
+gdsfactory is pinned to 9.45.0, the newest release that installs on Python 3.11. The other packages named for the project (klayout, numpy, scipy, pytest, liberty-parser, jinja2) are installed from PyPI as they are.
+
+## 3 Layout of the repository
+
+| path | contents |
+|------|----------|
+| `etchmargin/` | the Python package: tech stage, rule table, PCells, spec reader, netlist, LEF, Verilog and Magic stages |
+| `cells/CELL/` | `spec.toml` and `layout.py` of each cell |
+| `rules/relaxed_rules.csv` | the relaxed rule table |
+| `cdl/`, `lef/`, `verilog/` | committed views, compared with rebuilt ones by `signoff` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest files, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted patches |
+| `doc/` | template, rule table and design review |

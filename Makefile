@@ -28,7 +28,7 @@ MAG          := $(CELLS:%=build/mag/%.mag)
 .PHONY: all venv tech layout netlist abstract verilog mag views test signoff check pending clean
 .DELETE_ON_ERROR:
 
-all: tech layout netlist abstract verilog
+all: tech layout netlist abstract verilog mag
 
 # ---- environment -----------------------------------------------------------
 

@@ -36,7 +36,9 @@ def draw(spec):
     row.rect("poly.drawing", pin_x0 - rule("licon.8"), licon_y0 - rule("licon.8a"),
              gate_x1, licon_y1 + rule("licon.8a"))
     row.rect("licon1.drawing", pin_x0, licon_y0, pin_x1, licon_y1)
-    row.pin("A", pin_x0, template.met1_tracks()[2] - 0.185, pin_x1, template.met1_tracks()[5] + 0.065)
+    tracks_y = template.met1_tracks()
+    half_pitch = template.MET1_TRACK_PITCH / 2
+    row.pin("A", pin_x0, tracks_y[2] - half_pitch, pin_x1, tracks_y[5] + half_pitch)
 
     # sources to the rails
     row.rect("li1.drawing", offset + source_n.x0, 0, offset + source_n.x1, nmos_y + source_n.y1)

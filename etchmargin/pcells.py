@@ -201,37 +201,32 @@ def tap(kind, length, cuts="max"):
 
 # ---- via stack --------------------------------------------------------------
 
+def cut_array(sketch, layer, size, space, rows, columns):
+    """A rows by columns array of square cuts centred on the origin; its half spans."""
+    span_x = columns * size + (columns - 1) * space
+    span_y = rows * size + (rows - 1) * space
+    for row in range(rows):
+        for column in range(columns):
+            x = -span_x / 2 + column * (size + space)
+            y = -span_y / 2 + row * (size + space)
+            sketch.rect(layer, x, y, x + size, y + size)
+    return span_x / 2, span_y / 2
+
+
 def via_stack(top="met1", rows=1, columns=2):
     """li1 up to met1 or met2 through a redundant array, centred on the origin."""
     if top not in ("met1", "met2"):
         raise BuildError(f"via_stack: no stack to {top}")
     sketch = Sketch(f"etm_via_{top}_{rows}x{columns}")
-    mcon = rule("ct.1")
-    mcon_space = rule("ct.2")
-    span_x = columns * mcon + (columns - 1) * mcon_space
-    span_y = rows * mcon + (rows - 1) * mcon_space
-    for row in range(rows):
-        for column in range(columns):
-            x = -span_x / 2 + column * (mcon + mcon_space)
-            y = -span_y / 2 + row * (mcon + mcon_space)
-            sketch.rect("mcon.drawing", x, y, x + mcon, y + mcon)
-    sketch.rect("li1.drawing", -span_x / 2, -span_y / 2 - rule("li.5"), span_x / 2, span_y / 2 + rule("li.5"))
-    metal = rule("m1.5")
-    metal_x, metal_y = span_x / 2 + metal, span_y / 2 + metal
+    half_x, half_y = cut_array(sketch, "mcon.drawing", rule("ct.1"), rule("ct.2"), rows, columns)
+    sketch.rect("li1.drawing", -half_x, -half_y - rule("li.5"), half_x, half_y + rule("li.5"))
+    metal_x, metal_y = half_x + rule("m1.5"), half_y + rule("m1.5")
     if top == "met2":
-        via = rule("via.1a")
-        via_space = rule("via.2")
-        via_x = columns * via + (columns - 1) * via_space
-        via_y = rows * via + (rows - 1) * via_space
-        for row in range(rows):
-            for column in range(columns):
-                x = -via_x / 2 + column * (via + via_space)
-                y = -via_y / 2 + row * (via + via_space)
-                sketch.rect("via.drawing", x, y, x + via, y + via)
-        metal_x = max(metal_x, via_x / 2 + rule("via.5a"))
-        metal_y = max(metal_y, via_y / 2 + rule("via.5a"))
-        sketch.rect("met2.drawing", -via_x / 2 - rule("m2.5"), -via_y / 2 - rule("m2.5"),
-                    via_x / 2 + rule("m2.5"), via_y / 2 + rule("m2.5"))
+        via_x, via_y = cut_array(sketch, "via.drawing", rule("via.1a"), rule("via.2"), rows, columns)
+        metal_x = max(metal_x, via_x + rule("via.5a"))
+        metal_y = max(metal_y, via_y + rule("via.5a"))
+        sketch.rect("met2.drawing", -via_x - rule("m2.5"), -via_y - rule("m2.5"),
+                    via_x + rule("m2.5"), via_y + rule("m2.5"))
     sketch.rect("met1.drawing", -metal_x, -metal_y, metal_x, metal_y)
     return sketch.component
 

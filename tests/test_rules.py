@@ -4,12 +4,11 @@
 
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from etchmargin import ROOT, rules
-from etchmargin.errors import BuildError
+from support import fails
 
 CASES    = ROOT / "tests" / "cases" / "tech"
 FAKE_PDK = CASES / "pdk"
@@ -18,22 +17,6 @@ FAKE_PDK = CASES / "pdk"
 @pytest.fixture(autouse=True)
 def in_scratch(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-
-
-def files(*folders):
-    return {path: path.stat().st_mtime_ns for folder in folders for path in Path(folder).rglob("*")}
-
-
-def fails(call, *fragments):
-    """Run a call that must raise BuildError and write nothing."""
-    watched = (Path.cwd(), CASES)
-    before = files(*watched)
-    with pytest.raises(BuildError) as caught:
-        call()
-    assert files(*watched) == before
-    for fragment in fragments:
-        assert fragment in str(caught.value)
-    return caught.value
 
 
 def deck_line(deck, number):

@@ -3,12 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import shutil
-from pathlib import Path
 
 import pytest
 
 from etchmargin import ROOT, rules, tech
-from etchmargin.errors import BuildError
+from support import fails
 
 CASES     = ROOT / "tests" / "cases" / "tech"
 FAKE_PDK  = CASES / "pdk"
@@ -19,22 +18,6 @@ FAKE_TECH = FAKE_PDK / "sky130A" / tech.MAGIC_TECH
 @pytest.fixture(autouse=True)
 def in_scratch(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-
-
-def files(*folders):
-    return {path: path.stat().st_mtime_ns for folder in folders for path in Path(folder).rglob("*")}
-
-
-def fails(call, *fragments):
-    """Run a call that must raise BuildError and write nothing."""
-    watched = (Path.cwd(), CASES)
-    before = files(*watched)
-    with pytest.raises(BuildError) as caught:
-        call()
-    assert files(*watched) == before
-    for fragment in fragments:
-        assert fragment in str(caught.value)
-    return caught.value
 
 
 @pytest.fixture

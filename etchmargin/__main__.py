@@ -54,17 +54,7 @@ def build_mag(cells):
 def build_layout(cells):
     from etchmargin import layout
 
-    written = []
-    for cell in cells:
-        load(cell)
-        result = layout.build(cell)
-        if result is None:
-            written.append(ROOT / "build" / "gds" / f"{cell}.gds")
-        elif isinstance(result, (str, Path)):
-            written.append(result)
-        else:
-            written += list(result)
-    return written
+    return [layout.build(cell) for cell in cells]
 
 
 def copy_views(cells):

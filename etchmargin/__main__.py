@@ -10,7 +10,7 @@ from etchmargin.errors import BuildError
 from etchmargin.output import write_text
 
 USAGE = ("usage: python -m etchmargin {netlist|verilog|abstract|mag|layout|views} [CELL ...]\n"
-         "       python -m etchmargin abstract --site")
+         "       python -m etchmargin abstract --site   (the site LEF alone; no cells writes it too)")
 
 # released folder and file of one cell, each copied from build/
 VIEWS = (
@@ -41,8 +41,9 @@ def build_verilog(cells):
 def build_abstract(cells):
     from etchmargin import lef
 
-    specs = [load(cell) for cell in cells]
-    return [lef.site_lef()] + [lef.write(cell_spec) for cell_spec in specs]
+    if cells == ["--site"]:
+        return [lef.site_lef()]
+    return [lef.write(load(cell)) for cell in cells]
 
 
 def build_mag(cells):
@@ -94,12 +95,9 @@ def main(arguments):
     stage, cells = arguments[0], arguments[1:]
 
     try:
-        if cells == ["--site"] and stage == "abstract":
-            from etchmargin import lef
-
-            written = [lef.site_lef()]
-        else:
-            written = STAGES[stage](cells or spec.all_cells())
+        written = STAGES[stage](cells or spec.all_cells())
+        if stage == "abstract" and not cells:
+            written += build_abstract(["--site"])
     except BuildError as error:
         print(error, file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@
 import dataclasses
 import math
 
-from etchmargin import pdk, tech, template
+from etchmargin import pdk, spec as cellspec, tech, template
 from etchmargin.errors import BuildError
 
 NM = 1000
@@ -155,8 +155,6 @@ def mos(kind, w, l, fingers=1, cuts="max"):
 
 def mos_for(spec, name):
     """The device of a cell spec, with any fault reported at its spec line."""
-    from etchmargin import spec as cellspec
-
     index = next((number for number, item in enumerate(spec.devices) if item.name == name), None)
     if index is None:
         raise BuildError(f"no device {name}", spec.path)

@@ -11,15 +11,15 @@ Row template of the etm\_ cells
 
 Every cell of the library is drawn on one row template, fixed once in
 ``etchmargin/template.py`` and drawn by the ``row`` PCell of
-``etchmargin/pcells.py``. The row is 3.33 um tall, nine met1 pitches, and a
-cell is a whole number of 0.48 um sites (SITE ``etm_core``, SYMMETRY Y). Rails,
+``etchmargin/pcells.py``. The row is 3.33 µm tall, nine met1 pitches, and a
+cell is a whole number of 0.48 µm sites (SITE ``etm_core``, SYMMETRY Y). Rails,
 wells, implants and ``areaid.standardc`` come from the row PCell, so a cell's
 own script places devices and routes only.
 
 2 Values
 ========
 
-The values below are in um. They were confirmed by the run named in section 5.
+The values below are in µm. They were confirmed by the run named in section 5.
 
 =====================  =========================================================
 item                   value
@@ -33,6 +33,7 @@ li1 rails              0.17 wide, centred on y = 0 and y = 3.33
 rail stitches          mcon 0.17 square on every li1 pin track
 li1 pin tracks         vertical, x = 0.24 + 0.48 k
 met1 tracks            horizontal, y = 0.185 + 0.37 k
+signal pin landings    at least 2 (section 4.3)
 NMOS band              diffusion y from 0.40 to 1.10 (one finger at most 0.70 wide)
 gate contact band      y from 1.10 to 1.85
 gate licon             y from 1.38 to 1.55
@@ -48,10 +49,10 @@ areaid.standardc       the cell box, 0 to width by 0 to 3.33
 
 The poly licon must keep licon.14 (relaxed 0.23) from the NMOS diffusion below
 and licon.9 (relaxed 0.25, Magic's poly contact to P+ diffusion) from the PMOS
-diffusion above. In the 0.75 um band that leaves y from 1.33 to 1.60 for a
-0.17 um cut, and the licon is placed at 1.38 to 1.55 with 0.05 um to spare on
+diffusion above. In the 0.75 µm band that leaves y from 1.33 to 1.60 for a
+0.17 µm cut, and the licon is placed at 1.38 to 1.55 with 0.05 µm to spare on
 each side. The npc band encloses it by licon.15 (0.10) and keeps npc.4
-(relaxed 0.12) from both gates, with 0.18 um below and 0.20 um above. The band
+(relaxed 0.12) from both gates, with 0.18 µm below and 0.20 µm above. The band
 runs the full cell width so that the bands of abutted cells merge.
 
 4 Special cases
@@ -63,7 +64,7 @@ runs the full cell width so that the bands of abutted cells merge.
 Every shape other than rails, wells and implants keeps at least half its
 relaxed spacing from the left and right cell edges, so that any two cells
 abut in either flip at the relaxed value. In etm_inv_1 this places the input
-pin column: its gate licon starts 0.185 um from the edge so that the poly pad
+pin column: its gate licon starts 0.185 µm from the edge so that the poly pad
 around it, which extends licon.8 (0.06) past the cut, keeps half of poly.2
 (0.125) from the edge.
 
@@ -71,9 +72,9 @@ around it, which extends licon.8 (0.06) past the cut, keeps half of poly.2
 -------------
 
 A substrate tap needs P+ below the split and a well tap N+ above it, so a
-CORE WELLTAP cell swaps the implants. The logic implant is kept in a 0.19 um
+CORE WELLTAP cell swaps the implants. The logic implant is kept in a 0.19 µm
 strip along each rail, so that rows sharing a rail see one implant there, and
-the swapped implants stop 0.40 um short of the split, at y = 1.24 (psdm) and
+the swapped implants stop 0.40 µm short of the split, at y = 1.24 (psdm) and
 y = 2.04 (nsdm). A first draft that swapped at the split itself left each
 implant touching a neighbour's implant of the same kind corner to corner, and
 the kit's deck reported nsdm.1, nsdm.2, psdm.1 and psdm.2 there. The taps are
@@ -83,12 +84,45 @@ tap by difftap.10 (relaxed 0.21) inside the nwell.
 4.3 Pins
 --------
 
-Signal pins are li1 shapes that cover a pin track and cross at least one met1
-track, with a li1.pin box and a label on li1.label in the top cell. Supply
-pins are the met1 rails, labelled VPWR and VGND on met1.label. Logic cells
-label the nwell VPB (nwell.label, with an nwell.pin box under the VPWR rail)
-and the substrate VNB (pwell.label, with a pwell.pin box under the VGND rail).
-etm_tap_1 has VPWR and VGND only.
+Signal pins are li1 shapes with a li1.pin box and a label on li1.label in the
+top cell. Every signal pin must hold a whole mcon landing, a 0.17 µm square
+(ct.1) centred on an li1 pin track at a met1 track crossing, at two or more
+such crossings. The router then has two places to drop its via, each wholly
+inside the pin. An earlier input pin of etm_inv_1 was exactly one cut wide
+and centred 0.03 µm off its track, and the router put its contact on the
+track, partly outside the pin. The rule is enforced when the LEF is written,
+so a cell whose pin misses it fails the build.
+
+The table below gives the landings of the cells drawn so far, as
+``test_inverter_landings`` in ``tests/test_pins.py`` counts them on a
+freshly built GDS.
+
+=========  ===  ================================  =========
+cell       pin  li1 shape (x, µm)                 landings
+=========  ===  ================================  =========
+etm_inv_1  A    0.155 to 0.355, on track 0.24     4
+etm_inv_1  Y    1.005 to 1.285, on track 1.20     6
+=========  ===  ================================  =========
+
+The li1 of pin A reaches 0.03 µm left of its gate licon so that the landing
+on the 0.24 µm track is whole. The licon itself stays 0.185 µm from the edge
+(section 4.1).
+
+Supply pins are the met1 rails, labelled VPWR and VGND on met1.label. Logic
+cells label the nwell VPB (nwell.label, with an nwell.pin box under the VPWR
+rail) and the substrate VNB (pwell.label, with a pwell.pin box under the VGND
+rail). etm_tap_1 has VPWR and VGND only.
+
+4.4 Antenna data
+----------------
+
+Every signal pin of the LEF carries the area that the block's antenna check
+needs, read from the layout. An input pin gets ANTENNAGATEAREA, the area of
+poly over diffusion on its net. An output pin gets ANTENNADIFFAREA, the area
+of source and drain diffusion on its net. A pin whose area is zero fails the
+build. For etm_inv_1 the gate area of A is (0.42 + 1.12) x 0.15 = 0.231 µm²
+and the drain area of Y is (0.42 + 1.12) x 0.30 = 0.462 µm², where 0.30 µm
+is licon.11 + licon.1 + licon.5 at their relaxed values.
 
 5 Runs
 ======

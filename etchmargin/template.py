@@ -2,8 +2,7 @@
 # template.py: row template values of the etm_ library
 # ----------------------------------------------------------------------------
 
-# All values in um. Every cell is drawn against these and the template check
-# holds every cell to them.
+# All values in um.
 
 # ---- row and site ----------------------------------------------------------
 
@@ -25,6 +24,13 @@ LI1_TRACK_OFFSET  = 0.24
 LI1_TRACK_PITCH   = 0.48
 MET1_TRACK_OFFSET = 0.185
 MET1_TRACK_PITCH  = 0.37
+
+# ---- signal pins -----------------------------------------------------------
+
+# Every signal pin must hold a whole mcon (ct.1 square) centred on an li1 pin
+# track at a met1 track crossing, at this many crossings or more. A pin one
+# mcon wide and off its track was reached with the via outside the pin.
+PIN_LANDINGS_MIN  = 2
 
 # ---- device bands ----------------------------------------------------------
 

@@ -15,10 +15,13 @@ def draw(spec):
     cut = rule("licon.1")
 
     # input pin column
-    # The gate licon is held far enough in from the left edge that its poly
-    # pad keeps half of poly.2 to the edge.
+    # Hold the gate licon in from the left edge so that its poly pad keeps
+    # half of poly.2 to the edge. The li1 pin reaches back over the first
+    # track, so the router's mcon lands whole on the track.
+    landing = rule("ct.1")
     licon_x0 = max(tracks[0] - cut / 2, rule("poly.2") / 2 + rule("licon.8"))
-    pin_x0, pin_x1 = licon_x0, licon_x0 + cut
+    pin_x0 = min(licon_x0, tracks[0] - landing / 2)
+    pin_x1 = max(licon_x0 + cut, tracks[0] + landing / 2)
 
     # devices
     offset = pcells.snap(pin_x1 + rule("li.3") - nmos_shape.terminals[0].x0)
@@ -33,9 +36,9 @@ def draw(spec):
     gate_x0, gate_x1 = (offset + x for x in nmos_shape.gates[0])
     licon_y0, licon_y1 = template.GATE_LICON_Y
     row.rect("poly.drawing", gate_x0, template.NMOS_BAND[1], gate_x1, template.PMOS_BAND[0])
-    row.rect("poly.drawing", pin_x0 - rule("licon.8"), licon_y0 - rule("licon.8a"),
+    row.rect("poly.drawing", licon_x0 - rule("licon.8"), licon_y0 - rule("licon.8a"),
              gate_x1, licon_y1 + rule("licon.8a"))
-    row.rect("licon1.drawing", pin_x0, licon_y0, pin_x1, licon_y1)
+    row.rect("licon1.drawing", licon_x0, licon_y0, licon_x0 + cut, licon_y1)
     tracks_y = template.met1_tracks()
     half_pitch = template.MET1_TRACK_PITCH / 2
     row.pin("A", pin_x0, tracks_y[2] - half_pitch, pin_x1, tracks_y[5] + half_pitch)

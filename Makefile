@@ -16,7 +16,11 @@ PYTHON       := $(VENV)/bin/python
 ETM          := $(PYTHON) -m etchmargin
 
 CELLS        := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/spec.toml)))))
-SOURCES      := $(wildcard etchmargin/*.py) rules/relaxed_rules.csv
+SOURCES      := $(wildcard etchmargin/*.py)
+KIT          := $(PDK_ROOT)/$(PDK)/libs.tech
+KIT_FILES    := $(KIT)/klayout/drc/sky130A_mr.drc $(KIT)/klayout/drc/sky130A.lydrc \
+                $(KIT)/klayout/tech/sky130A.lyp $(KIT)/magic/sky130A.tech
+TECH         := build/tech/rules.csv
 STAMP         = printf '%s  %-9s %s\n' "$$(date -u +%H:%M:%S)"
 
 GDS          := $(CELLS:%=build/gds/%.gds)
@@ -46,8 +50,13 @@ $(VENV)/.installed: pyproject.toml
 
 tech: venv
 	@$(STAMP) tech start
-	$(PYTHON) -m etchmargin.rules > /dev/null
+	$(MAKE) --no-print-directory $(TECH)
 	@$(STAMP) tech end
+
+# The resolved table holds each kit value with the deck line it came from.
+# A kit deck or a table row that fails stops the build here.
+$(TECH): rules/relaxed_rules.csv etchmargin/rules.py etchmargin/tech.py $(KIT_FILES)
+	$(PYTHON) -m etchmargin.rules --resolved $@
 
 layout: venv
 	@$(STAMP) layout start
@@ -74,13 +83,13 @@ mag: venv
 	$(MAKE) --no-print-directory $(MAG)
 	@$(STAMP) mag end
 
-build/gds/%.gds: cells/%/spec.toml cells/%/layout.py $(SOURCES)
+build/gds/%.gds: cells/%/spec.toml cells/%/layout.py $(SOURCES) $(TECH)
 	$(ETM) layout $*
 
 build/cdl/%.cdl: cells/%/spec.toml $(SOURCES)
 	$(ETM) netlist $*
 
-build/lef/%.lef: build/gds/%.gds cells/%/spec.toml $(SOURCES)
+build/lef/%.lef: build/gds/%.gds cells/%/spec.toml $(SOURCES) $(TECH)
 	$(ETM) abstract $*
 
 build/lef/etm_site.lef: $(SOURCES)

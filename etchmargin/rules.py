@@ -4,6 +4,7 @@
 
 import csv
 import html
+import io
 import math
 import os
 import re
@@ -13,6 +14,7 @@ from pathlib import Path
 
 from etchmargin import ROOT
 from etchmargin.errors import BuildError
+from etchmargin.output import write_text
 
 KIT         = "sky130A"
 TABLE       = ROOT / "rules" / "relaxed_rules.csv"
@@ -345,6 +347,22 @@ def listing(rules):
     return "\n".join(lines)
 
 
+# ---- resolved table --------------------------------------------------------
+
+RESOLVED_HEADER = ["rule", "deck", "deck_line", "kit", "relaxed", "unit", "reason"]
+
+
+def resolved_csv(rules):
+    """The rule table with each kit value and the deck line it was read from."""
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(RESOLVED_HEADER)
+    for rule in rules.values():
+        writer.writerow([rule.name, rule.deck, rule.source_line, f"{rule.kit:.4f}", f"{rule.relaxed:.4f}",
+                         rule.unit, rule.reason])
+    return stream.getvalue()
+
+
 # ---- documented table ------------------------------------------------------
 
 DOC          = ROOT / "doc" / "rules.rst"
@@ -421,12 +439,12 @@ def check_doc(rules, path=None):
 
 # ---- command ---------------------------------------------------------------
 
-USAGE = "usage: python -m etchmargin.rules [--rst]"
+USAGE = "usage: python -m etchmargin.rules [--rst | --resolved PATH]"
 
 
 def main(arguments=()):
     arguments = list(arguments)
-    if arguments not in ([], ["--rst"]):
+    if not (arguments in ([], ["--rst"]) or (len(arguments) == 2 and arguments[0] == "--resolved")):
         print(USAGE, file=sys.stderr)
         return 2
     try:
@@ -436,6 +454,8 @@ def main(arguments=()):
         return 1
     if arguments == ["--rst"]:
         print(rst_table(rules), end="")
+    elif arguments:
+        write_text(arguments[1], resolved_csv(rules))
     else:
         print(listing(rules))
     return 0

@@ -190,3 +190,30 @@ def test_command_fails_on_garbled_table(monkeypatch, capsys):
     monkeypatch.setattr(rules, "TABLE", table)
     assert rules.main() == 1
     assert f"{table}:2:" in capsys.readouterr().err
+
+
+# ---- resolved table --------------------------------------------------------
+
+def test_resolved_table_names_kit_value_and_deck_line(tmp_path):
+    target = tmp_path / "tech" / "rules.csv"
+    assert rules.main(["--resolved", str(target)]) == 0
+    table = rules.load()
+    rows = [line.split(",", 6) for line in target.read_text().splitlines()]
+    assert rows[0] == rules.RESOLVED_HEADER
+    assert [row[0] for row in rows[1:]] == list(table)
+    for name, deck, line, kit, relaxed, unit, _ in rows[1:]:
+        rule = table[name]
+        assert (deck, int(line), float(kit), float(relaxed), unit) == (
+            rule.deck, rule.source_line, rule.kit, rule.relaxed, rule.unit)
+        assert name in deck_line(deck, int(line))
+
+
+def test_resolved_table_not_written_on_garbled_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(rules, "TABLE", CASES / "garbled_number.csv")
+    target = tmp_path / "tech" / "rules.csv"
+    assert rules.main(["--resolved", str(target)]) == 1
+    assert not target.exists()
+
+
+def test_resolved_without_path_is_refused(tmp_path):
+    assert rules.main(["--resolved"]) == 2

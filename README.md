@@ -1,6 +1,6 @@
 # etchmargin
 
-etchmargin is a standard-cell library for SKY130 (sky130A) on 3.33 um rows with a 0.48 um site. Its central cells are complementary pass-transistor (CPL) adders built for yield: every spacing meets a relaxed rule table whose values are never below the kit's, and every diffusion terminal wide enough for two cuts carries two licon and two mcon. Each cell is generated in Python from `cells/CELL/spec.toml` and `cells/CELL/layout.py` with the project's own gdsfactory PCells, and its CDL is written from the spec, never from the layout. Cell names carry the prefix `etm_`.
+etchmargin is a standard-cell library for SKY130 (sky130A) on 3.33 µm rows with a 0.48 µm site. Its central cells are complementary pass-transistor (CPL) adders built for yield: every spacing meets a relaxed rule table whose values are never below the kit's, and every diffusion terminal wide enough for two cuts carries two licon and two mcon. Each cell is generated in Python from `cells/CELL/spec.toml` and `cells/CELL/layout.py` with the project's own gdsfactory PCells, and its CDL is written from the spec, never from the layout. Cell names carry the prefix `etm_`.
 
 ## 1 Commands
 
@@ -8,7 +8,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 | command      | what it does |
 |--------------|--------------|
-| `make`       | builds every cell under `build/`: rule table, GDS, CDL, LEF, Verilog |
+| `make`       | builds every cell under `build/`: resolved rule table, GDS, CDL, LEF, Verilog |
 | `make check` | builds, runs the tests (pytest), runs `signoff run signoff/etchmargin.toml` and prints `signoff/pending` |
 
 `make views` copies the built CDL, LEF and Verilog into the committed folders `cdl/`, `lef/` and `verilog/`. CI never runs it, so a view left stale after a source change fails sign-off. `make mag` writes a Magic view of each cell under `build/mag/`.

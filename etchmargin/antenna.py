@@ -37,8 +37,8 @@ class Nets:
                 index = layout.layer()
             layers[name] = self.extractor.make_layer(index, name)
 
-        # The gate splits diffusion into source and drain, so a cut on one
-        # side never joins the other.
+        # Split diffusion at the gate into source and drain, so that a cut
+        # on one side never joins the other.
         self.gate = layers["diff"] & layers["poly"]
         self.source_drain = layers["diff"] - layers["poly"]
         self.extractor.register(self.gate, "gate")

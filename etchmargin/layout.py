@@ -22,15 +22,26 @@ def load_script(name, cells=None):
 
 def build(name, target=None, cells=None):
     """Draw one cell and write build/gds/CELL.gds whole or not at all."""
+    import gdsfactory
+
     cells = cells or ROOT / "cells"
     spec = cellspec.load(cells / name / "spec.toml")
-    component = load_script(name, cells).draw(spec)
-    component.flatten()
     target = target or ROOT / "build" / "gds" / f"{name}.gds"
-    temporary = output.temporary_beside(target, ".gds")
+
+    # Drop every cell the drawing made once it is written, because the
+    # shared layout refuses a second cell of one name in the same process.
+    before = {cell.cell_index() for cell in gdsfactory.kcl.each_cell()}
     try:
-        component.write_gds(temporary)
-        output.replace_from(temporary, target)
+        component = load_script(name, cells).draw(spec)
+        component.flatten()
+        temporary = output.temporary_beside(target, ".gds")
+        try:
+            component.write_gds(temporary)
+            output.replace_from(temporary, target)
+        finally:
+            temporary.unlink(missing_ok=True)
     finally:
-        temporary.unlink(missing_ok=True)
+        made = [cell.cell_index() for cell in gdsfactory.kcl.each_cell() if cell.cell_index() not in before]
+        for index in sorted(made, reverse=True):
+            gdsfactory.kcl.delete_cell(index)
     return target

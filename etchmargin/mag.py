@@ -44,8 +44,8 @@ def write(name, gds_path=None, mag_path=None):
     if not rcfile.is_file():
         raise BuildError(f"{name}: Magic setup not found", str(rcfile))
 
-    # Magic works in a hidden folder beside the target, so the finished file
-    # moves into place on the same file system.
+    # Run Magic in a hidden folder beside the target, so that the finished
+    # file moves into place on one file system.
     mag_path.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f".{name}.", dir=mag_path.parent) as folder:
         folder = Path(folder)

@@ -88,8 +88,8 @@ def _klayout_check(text, number):
         unit = "um" if message.group("unit") == "um" else "um2"
         values.append(_number(message.group("value")))
 
-    # Length and area filters count only as the last call, because inside an
-    # argument they select shapes rather than measure them.
+    # Take a length or area filter only as the last call, because inside an
+    # argument it selects shapes rather than measures them.
     chain = text[: match.start()]
     patterns = [AREA_ARG] if unit == "um2" else [DISTANCE_ARG, COMPARE_ARG, LENGTH_ARG]
     for pattern in patterns:
@@ -414,8 +414,8 @@ def doc_table(path=None):
     if ends[0] < begins[0]:
         raise BuildError("end marker comes before the begin marker", path, ends[0])
 
-    # A comment swallows the lines right below it, so the table is set off
-    # from both markers by a blank line.
+    # Set the table off from both markers by a blank line, because a comment
+    # swallows the lines right below it.
     body = lines[begins[0]:ends[0] - 1]
     if len(body) < 2 or body[0].strip() or body[-1].strip():
         raise BuildError("the table must be set off from its markers by blank lines", path, begins[0])

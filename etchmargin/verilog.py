@@ -21,8 +21,8 @@ def expression(tree):
         inner = expression(value)
         return f"~{inner}" if value[0] in ("name", "const", "not") else f"~({inner})"
 
-    # Verilog ranks & above ^ where Liberty ranks ^ above &, so every
-    # nested operation keeps its parentheses.
+    # Keep the parentheses of every nested operation, because Verilog ranks
+    # & above ^ where Liberty ranks ^ above &.
     terms = []
     for term in value:
         written = expression(term)

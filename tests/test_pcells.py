@@ -125,3 +125,9 @@ def test_cells_build_to_their_box(tmp_path, name, sites):
     area = found.layer(*tech.load().layer("areaid.standardc"))
     box = top.bbox_per_layer(area)
     assert (box.width() * found.dbu, box.height() * found.dbu) == pytest.approx((sites * template.SITE_WIDTH, template.ROW_HEIGHT))
+
+
+def test_cell_builds_twice_in_one_process(tmp_path):
+    first = layout.build("etm_inv_1", tmp_path / "first.gds")
+    second = layout.build("etm_inv_1", tmp_path / "second.gds")
+    assert first.read_bytes() == second.read_bytes()

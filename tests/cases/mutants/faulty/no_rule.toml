@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------------
+# no_rule.toml: relaxed DRC case that names no rule
+# ----------------------------------------------------------------------------
+
+[case]
+cell    = "etm_inv_1"
+summary = "faulty case"
+departs = "poly.8"
+check   = "relaxed_drc"
+
+# ---- edit ------------------------------------------------------------------
+
+[[edit]]
+layer     = "diff.drawing"
+window    = [0.0, 0.0, 1.44, 1.64]
+count     = 1
+operation = "delete"

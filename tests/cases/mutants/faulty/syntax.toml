@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# syntax.toml: unterminated string
+# ----------------------------------------------------------------------------
+
+[case]
+cell    = "etm_inv_1
+summary = "faulty case"

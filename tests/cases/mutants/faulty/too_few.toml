@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------------
+# too_few.toml: count one more than the licons in the window
+# ----------------------------------------------------------------------------
+
+[case]
+cell    = "etm_inv_1"
+summary = "faulty case"
+departs = "poly.8"
+check   = "relaxed_drc"
+rule    = "poly.8"
+
+# ---- edit ------------------------------------------------------------------
+
+[[edit]]
+layer     = "licon1.drawing"
+window    = [0.0, 0.0, 1.44, 3.33]
+count     = 10
+operation = "delete"

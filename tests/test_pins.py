@@ -73,21 +73,16 @@ def test_landing_across_two_abutting_rectangles_counts():
     assert len(pins.landings([lower, upper], 1.44, DBU)) == 2
 
 
-def test_pin_with_one_landing_fails_the_cell():
+@pytest.mark.parametrize("layer, top, words", [
+    ("li1",  2, r": A \(1\)$"),
+    ("met1", 4, r": A \(0\)$"),
+])
+def test_pin_short_of_landings_fails_the_cell(layer, top, words):
     cell = spec.load(spec.spec_path("etm_inv_1"))
     tracks = template.met1_tracks()
-    ports = {"A": [("li1", [landing_column(0.24, tracks[2], tracks[2])])],
+    ports = {"A": [(layer, [landing_column(0.24, tracks[2], tracks[top])])],
              "Y": [("li1", [landing_column(1.20, tracks[2], tracks[4])])]}
-    with pytest.raises(BuildError, match=r"fewer than 2 mcon landings .*: A \(1\)$"):
-        pins.check(cell, ports, DBU)
-
-
-def test_pin_with_no_li1_shape_fails_the_cell():
-    cell = spec.load(spec.spec_path("etm_inv_1"))
-    tracks = template.met1_tracks()
-    ports = {"A": [("met1", [landing_column(0.24, tracks[2], tracks[4])])],
-             "Y": [("li1", [landing_column(1.20, tracks[2], tracks[4])])]}
-    with pytest.raises(BuildError, match=r": A \(0\)$"):
+    with pytest.raises(BuildError, match=r"fewer than 2 mcon landings .*" + words):
         pins.check(cell, ports, DBU)
 
 

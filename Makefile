@@ -108,6 +108,8 @@ views: all
 
 # ---- checks ----------------------------------------------------------------
 
+include flow/pin_access/pin_access.mk
+
 test: venv
 	@$(STAMP) pytest start
 	$(PYTHON) -m pytest -q
@@ -124,7 +126,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: test signoff
+check: test pin-access signoff
 
 clean:
 	rm -rf build

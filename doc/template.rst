@@ -108,6 +108,13 @@ The li1 of pin A reaches 0.03 µm left of its gate licon so that the landing
 on the 0.24 µm track is whole. The licon itself stays 0.185 µm from the edge
 (section 4.1).
 
+``make pin-access`` routes a chain of eight etm_inv_1 with OpenROAD on the
+sky130hs tracks, in rows of both orientations, and fails unless the mcon of
+every via that reaches a signal pin lies inside the pin. With the present
+pins all 16 signal pins pass. With a copy of the LEF that keeps the earlier
+pin A (x from 0.185 to 0.355 µm) the router placed the same vias, and all
+eight A cuts lay 0.030 µm outside the pin on the left.
+
 Supply pins are the met1 rails, labelled VPWR and VGND on met1.label. Logic
 cells label the nwell VPB (nwell.label, with an nwell.pin box under the VPWR
 rail) and the substrate VNB (pwell.label, with a pwell.pin box under the VGND

@@ -1,0 +1,17 @@
+# fs_top_flush.def: FS, the cut's top edge on A's flipped top edge at y 5.920
+
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN case ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 4800 9990 ) ;
+COMPONENTS 1 ;
+    - u1 etm_case_1 + PLACED ( 960 3330 ) FS ;
+END COMPONENTS
+NETS 1 ;
+    - a ( u1 A ) + USE SIGNAL
+      + ROUTED met1 ( 1200 5835 ) ( 3600 * )
+      NEW li1 ( 1200 5835 ) L1M1_PR ;
+END NETS
+END DESIGN

@@ -9,9 +9,9 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | command      | what it does |
 |--------------|--------------|
 | `make`       | builds every cell under `build/`: resolved rule table, GDS, CDL, LEF, Verilog |
-| `make check` | builds, runs the tests (pytest), runs `signoff run signoff/etchmargin.toml` and prints `signoff/pending` |
+| `make check` | builds, runs the tests (pytest) and the pin-access run, runs `signoff run signoff/etchmargin.toml` and prints `signoff/pending` |
 
-`make views` copies the built CDL, LEF and Verilog into the committed folders `cdl/`, `lef/` and `verilog/`. CI never runs it, so a view left stale after a source change fails sign-off. `make mag` writes a Magic view of each cell under `build/mag/`.
+`make pin-access` places and routes a chain of eight etm_inv_1 with OpenROAD on the sky130hs tracks and fails unless every via cut that reaches a signal pin lies inside the pin. `make views` copies the built CDL, LEF and Verilog into the committed folders `cdl/`, `lef/` and `verilog/`. CI never runs it, so a view left stale after a source change fails sign-off. `make mag` writes a Magic view of each cell under `build/mag/`.
 
 CI runs `.ci/run`, which installs the system and Python packages and then calls `make check`.
 
@@ -25,6 +25,7 @@ The project needs the tools below on `PATH`, and the sky130A PDK under `PDK_ROOT
 | Magic 8.3, Netgen, KLayout 0.30 | used by `signoff` for DRC, LVS and extraction; Magic also writes `build/mag/` |
 | ngspice 45 | characterisation and benches |
 | Icarus Verilog | Verilog model tests |
+| OpenROAD | the pin-access run, with the sky130hs platform under `FLOW_HOME` (default `/opt/orfs/flow`) |
 | Python 3.11 | the generator, in `.venv` |
 
 `signoff` is configured in `signoff/etchmargin.toml`, which includes the locked limits file `signoff/etchmargin.limits.toml`. The verdict is `SIGNOFF OPEN` while `signoff/pending` lists items that are not met yet. That list is the one record of everything unmet or not built, and no release is made while it holds a row.

@@ -31,6 +31,7 @@ MAG          := $(CELLS:%=build/mag/%.mag)
 
 .PHONY: all venv tech layout netlist abstract verilog mag views test signoff check pending clean
 .DELETE_ON_ERROR:
+.SECONDARY: $(GDS)
 
 all: tech layout netlist abstract verilog mag
 

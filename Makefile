@@ -110,6 +110,7 @@ views: all
 # ---- checks ----------------------------------------------------------------
 
 include flow/pin_access/pin_access.mk
+include benches/review/review.mk
 
 test: venv
 	@$(STAMP) pytest start

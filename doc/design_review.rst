@@ -22,6 +22,16 @@ library architecture and what covers the finding in the project now.
 Section numbers refer to the library architecture. A part that is not built
 yet is named by its row in signoff/pending.
 
+Where a row quotes a simulated figure of the review, the figure printed by
+``make review-benches`` for the same case follows it. That target runs the
+ngspice decks under benches/review/ in build/review/, one process for each
+deck, on the schematic-level pfet_01v8 and nfet_01v8 of the kit's combined
+models at tt (1.80 V, 25 C) or ss (1.60 V, 100 C). A case quoted at both
+corners has one deck for each. A pass node is driven from an ideal step
+that rises in 10 ps from t = 0. Voltages and currents are read at fixed
+times after t = 0, and delays are measured from the midpoint of the step.
+Where the two runs differ, both figures are given.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 10 30 25
@@ -81,9 +91,18 @@ yet is named by its row in signoff/pending.
        The CIN and X4 spec-swap fault is pending
        (etm:fault:cmpr42_spec_swap).
    * - R4
-     - An unrestored NMOS-passed high (1.06 V at tt, 0.87 V at ss after
-       1 ns) at an output inverter draws 3.9 µA at 6 ns and 1.0 µA at
-       200 ns, about 50 times the static-current limit of etm_ha_1.
+     - An unrestored NMOS-passed high at an output inverter draws a static
+       current far above the limit. In the review the high was 1.06 V at
+       tt and 0.87 V at ss after 1 ns, and the inverter drew 3.9 µA at
+       6 ns and 1.0 µA at 200 ns, about 50 times the static-current limit
+       of etm_ha_1. In this run (r4_unrestored_high_tt.sp and
+       r4_unrestored_high_ss.sp, one 0.42/0.15 NMOS into 2 fF and an
+       inverter of etm_inv_1's sizes) the high is 1.024 V at tt and
+       0.8123 V at ss after 1 ns, and the inverter draws 5.78 µA at tt and
+       5.787 µA at ss at 6 ns, and 1.696 µA at tt and 2.319 µA at ss at
+       200 ns. The factor of 50 is quoted from the review and is not
+       reproduced here, because etm_ha_1 is not drawn and its transistor
+       count is not fixed.
      - Blocks sign-off
      - COUT is static CMOS from the buffered rails (section 2), and no
        output inverter is driven from an unrestored pass node
@@ -91,8 +110,10 @@ yet is named by its row in signoff/pending.
      - Pending (etm:cell:etm_ha_1, etm:bench:static).
    * - R5
      - Without fill, gaps of one to three sites leave nwell spacing of 0.10
-       to 1.06 µm against nwell.2a (1.27 µm). ORFS also needs a tie cell
-       for the folded constants and a buffer for port buffering.
+       to 1.06 µm against nwell.2a (1.27 µm). The nwell reaches 0.19 µm
+       past each side edge, so a gap of n sites of 0.48 µm leaves
+       0.48 n - 0.38 µm (0.10, 0.58 and 1.06 µm). ORFS also needs a tie
+       cell for the folded constants and a buffer for port buffering.
      - Blocks the routed check
      - The row infrastructure cells are built with the first run of the
        routed block (section 2).
@@ -114,7 +135,11 @@ yet is named by its row in signoff/pending.
      - A 7 by 7 grid with every side state screened at five points costs
        about 1,900 transients of 0.5 s for etm_cmpr42_1 alone at one corner
        (16 minutes), and about 54 core-minutes for the library at tt and
-       ss, against 15 minutes on 2 cores.
+       ss, against 15 minutes on 2 cores. The 16 minutes are
+       1,900 x 0.5 s = 950 s, and 15 minutes on 2 cores are 30
+       core-minutes. The count of 1,900 transients, the 0.5 s a transient
+       and the 54 core-minutes are quoted from the review and are not
+       reproduced here.
      - Blocks CI (60 minutes)
      - A 5 by 5 grid, side states screened at the centre point, full grids
        for the two slowest states, and jobs split by arc (section 7).
@@ -123,7 +148,12 @@ yet is named by its row in signoff/pending.
    * - R8
      - The restore proof with 30 mismatch samples for each CPL cell and
        each row meant 192 runs with a model load each (16 core-minutes of
-       loading), plus 160 DC sweeps a run for the compressor.
+       loading), plus 160 DC sweeps a run for the compressor. At 5 s a
+       load, 192 loads take 960 s, or 16 core-minutes. The decks of
+       ``make review-benches`` report 3.1 to 4.4 s of elapsed time each
+       over two runs, most of it the model load. The counts of 192 runs
+       and 160 sweeps are quoted from the review and are not reproduced
+       here.
      - Blocks CI
      - All CPL cells in one settle deck and one DC deck, mismatch samples
        on the settle row only, and a build for each ``[[fault]]`` that
@@ -136,7 +166,11 @@ yet is named by its row in signoff/pending.
        contact, so a tapless cell between two taps can be at most about
        29 µm wide. About 37 NMOS at 0.48 µm a gate plus 13 diffusion
        breaks give about 25 µm before relaxed spacing and routing, and the
-       kit platform's tap distance leaves about 27.5 µm between taps.
+       kit platform's tap distance leaves about 27.5 µm between taps. The
+       15 µm is the LU.2 and LU.3 distance of the kit's Magic tech file,
+       and the 37 gates alone take 37 x 0.48 = 17.76 µm. The widths of
+       29, 25 and 27.5 µm are quoted from the review and are not
+       reproduced here.
      - Blocks sign-off
      - The template check caps a tapless cell at 28.5 µm (section 5), and
        the tap distance follows from the latch-up distance and the widest
@@ -149,10 +183,18 @@ yet is named by its row in signoff/pending.
        drc of etm_cmpr42_1 between taps are pending (etm:check:template,
        etm:cell:etm_cmpr42_1).
    * - R10
-     - Two series 0.42/0.15 NMOS pass a high into 2 fF. At ss, 1.60 V and
-       100 C the node stalls at 0.825 V, the output of a VDD/2 inverter is
-       still at 1.37 V after 4.75 ns, and the keeper never turns on. At tt
-       the restore works (840 ps).
+     - Two series 0.42/0.15 NMOS pass a high into 2 fF. In the review, at
+       ss, 1.60 V and 100 C the node stalls at 0.825 V, the output of a
+       VDD/2 inverter is still at 1.37 V after 4.75 ns, and the keeper
+       never turns on. At tt the restore works (840 ps). In this run
+       (r10_weak_keeper_ss.sp and r10_weak_keeper_tt.sp, an inverter of
+       etm_inv_1's sizes and a 0.42/1.00 PMOS keeper, 50 ns) the node is
+       at 0.8255 V and the output at 1.327 V after 4.75 ns at ss, with
+       8.685 nA in the keeper. The keeper turns on later, and the
+       output crosses VDD/2 after 13.35 ns and the node reaches 90% of
+       VDD after 15.72 ns. At tt the output crosses VDD/2 after 651 ps
+       and the node reaches 90% of VDD after 1.617 ns. The review does not
+       say which point its 840 ps marks, and neither of these gives it.
      - Blocks logic, the restore proof and the routed check
      - A skewed output inverter and a long keeper (L near 1 µm), sized
        together from a sweep at ss and checked at tt, sf and fs
@@ -173,19 +215,35 @@ view rather than fixes.
 
 * The sizing fit may miss its 10% bound on the held-out points, because
   the latch rather than the RC terms of the delay form sets the rising edge
-  after two series NMOS. Without the latch the node crosses VDD/2 only
-  after 2.15 ns at ss. The sizing study reports every miss.
-* The static-current limit of 1 nA per transistor has a margin of about
-  2.6 at ss and 100 C, where an off pfet_01v8 leaks about 1.7 nA per µm.
-  Cells with many PMOS are watched against it.
+  after two series NMOS. In the review, without the latch the node
+  crosses VDD/2 only after 2.15 ns at ss. In this run (risk_no_latch.sp,
+  the circuit of R10 without its keeper) it crosses after 2.6 ns. The
+  sizing study reports every miss.
+* In the review the static-current limit of 1 nA per transistor has a
+  margin of about 2.6 at ss and 100 C, where an off pfet_01v8 leaks about
+  1.7 nA per µm. The leakage per µm depends on the width in the kit's
+  binned models. In this run (risk_pfet_leakage.sp, L 0.15 µm, 1.60 V
+  across the device, no junction area) it is 0.2892 nA per µm at a width
+  of 0.42 µm, 1.658 at 0.84 µm, 1.579 at 1.12 µm and 0.9812 at 2.00 µm.
+  The off PMOS of etm_inv_1 (1.12 µm) leaks 1.769 nA, so with A high the
+  cell draws at least 1.769 nA against its limit of 2 nA for two
+  transistors, a margin of 1.13. The margin of 2.6 is quoted from the
+  review and is not reproduced here, because the review does not state
+  the widths it was taken over. Cells with many PMOS are watched against
+  it.
 
 The reviewers found sound the CSD coefficient (9245 / 2^15) and the 22-bit
 signed product, the sky130hs tracks against the template, the template's
-vertical spacings, two licon in a 0.70 µm NMOS finger, the latch restore
-against two series NMOS at tt, ss and sf, the noise-margin target, the
-inverter ratio for VDD/2 (about 2.6 to 3.0 at tt), the planted
-poly-contact, latch-cut and label-swap faults opening an LVS net, and
-extraction at 1.4 to 2.5 s per cell.
+vertical spacings, two licon in a 0.70 µm NMOS finger (which needs
+0.59 µm, row R2), the latch restore against two series NMOS at tt, ss and
+sf, the noise-margin target, the inverter ratio for VDD/2 (about 2.6 to
+3.0 at tt), the planted poly-contact, latch-cut and label-swap faults
+opening an LVS net, and extraction at 1.4 to 2.5 s per cell. For the
+inverter ratio, sound_inverter_ratio.sp (Wn 0.42 µm, L 0.15 µm, tt) gives
+a switching threshold of 0.8967 V at a Wp/Wn of 2.60, 0.898 V at 2.67
+(etm_inv_1) and 0.9038 V at 3.00. Interpolated linearly between 2.60 and
+3.00, the threshold reaches VDD/2 at a ratio of 2.785. The extraction
+times are quoted from the review and were not timed again here.
 
 2  Cases from a second review
 =============================
@@ -200,8 +258,8 @@ row in signoff/pending.
 
 Thirty pass/fail mismatch samples at tt do not bound the yield of a ratioed
 restore. At a failure rate of 2%, all 30 samples still pass with a
-probability of 0.98^30 = 55%, and a block of 50 adders would then work 36%
-of the time. The corners ss, sf and fs run without mismatch.
+probability of 0.98^30 = 55%, and a block of 50 adders would then work
+0.98^50 = 36% of the time. The corners ss, sf and fs run without mismatch.
 
 The restore proof benches do not exist yet. The rule taken into the
 description of the restore proof is to measure a continuous flip margin on

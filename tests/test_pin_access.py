@@ -45,26 +45,21 @@ def edited(tmp_path, case, old, new):
     ("fs_left_flush",  "u1 A FS L1M1_PR at (1.200, 5.750): cut inside"),
     ("fs_right_flush", "u1 Y FS L1M1_PR at (2.160, 3.900): cut inside"),
     ("fs_top_flush",   "u1 A FS L1M1_PR at (1.200, 5.835): cut inside"),
+    ("n_left_out",     "u1 A N L1M1_PR at (1.195, 4.625): cut OUTSIDE the li1 pin by 0.005 um left"),
+    ("n_right_out",    "u1 Y N L1M1_PR at (2.165, 4.625): cut OUTSIDE the li1 pin by 0.005 um right"),
+    ("fs_left_out",    "u1 A FS L1M1_PR at (1.195, 5.750): cut OUTSIDE the li1 pin by 0.005 um left"),
+    ("fs_right_out",   "u1 Y FS L1M1_PR at (2.165, 3.900): cut OUTSIDE the li1 pin by 0.005 um right"),
+    ("fs_top_out",     "u1 A FS L1M1_PR at (1.200, 5.840): cut OUTSIDE the li1 pin by 0.005 um top"),
 ])
-def test_flush_cut_passes(capsys, case, line):
+def test_cut_flush_passes_and_one_grid_out_fails(capsys, case, line):
     status, lines, _ = run(capsys, CASES / f"{case}.def")
-    assert status == 0
     assert lines[0] == line
-    assert lines[-1].startswith("PIN ACCESS PASS: 1 instance signal pins")
-
-
-@pytest.mark.parametrize("case, line", [
-    ("n_left_out",   "u1 A N L1M1_PR at (1.195, 4.625): cut OUTSIDE the li1 pin by 0.005 um left"),
-    ("n_right_out",  "u1 Y N L1M1_PR at (2.165, 4.625): cut OUTSIDE the li1 pin by 0.005 um right"),
-    ("fs_left_out",  "u1 A FS L1M1_PR at (1.195, 5.750): cut OUTSIDE the li1 pin by 0.005 um left"),
-    ("fs_right_out", "u1 Y FS L1M1_PR at (2.165, 3.900): cut OUTSIDE the li1 pin by 0.005 um right"),
-    ("fs_top_out",   "u1 A FS L1M1_PR at (1.200, 5.840): cut OUTSIDE the li1 pin by 0.005 um top"),
-])
-def test_cut_one_grid_out_fails(capsys, case, line):
-    status, lines, _ = run(capsys, CASES / f"{case}.def")
-    assert status == 1
-    assert lines[0] == line
-    assert lines[-1].startswith("PIN ACCESS FAIL (1 failing)")
+    if case.endswith("_flush"):
+        assert status == 0
+        assert lines[-1].startswith("PIN ACCESS PASS: 1 instance signal pins")
+    else:
+        assert status == 1
+        assert lines[-1].startswith("PIN ACCESS FAIL (1 failing)")
 
 
 def test_flipped_cases_need_the_flip(capsys, tmp_path):

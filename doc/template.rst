@@ -123,11 +123,12 @@ rail). etm_tap_1 has VPWR and VGND only.
 4.4 Antenna data
 ----------------
 
-Every signal pin of the LEF carries the area that the block's antenna check
-needs, read from the layout. An input pin gets ANTENNAGATEAREA, the area of
-poly over diffusion on its net. An output pin gets ANTENNADIFFAREA, the area
-of source and drain diffusion on its net. A pin whose area is zero fails the
-build. For etm_inv_1 the gate area of A is (0.42 + 1.12) x 0.15 = 0.231 µm²
+Every signal pin of the LEF carries the areas that the block's antenna
+check needs, read from the connectivity of the layout. ANTENNAGATEAREA is
+the area of poly over diffusion on the pin's net and ANTENNADIFFAREA the
+area of source and drain diffusion on it, and each is written where it is
+not zero. An input pin that reaches no gate, or an output pin that reaches
+no diffusion, fails the build. For etm_inv_1 the gate area of A is (0.42 + 1.12) x 0.15 = 0.231 µm²
 and the drain area of Y is (0.42 + 1.12) x 0.30 = 0.462 µm², where 0.30 µm
 is licon.11 + licon.1 + licon.5 at their relaxed values.
 

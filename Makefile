@@ -23,17 +23,22 @@ KIT_FILES    := $(KIT)/klayout/drc/sky130A_mr.drc $(KIT)/klayout/drc/sky130A.lyd
 TECH         := build/tech/rules.csv
 STAMP         = printf '%s  %-9s %s\n' "$$(date -u +%H:%M:%S)"
 
+JOBS         ?= $(or $(patsubst -j%,%,$(filter -j%,$(filter-out -j,$(MAKEFLAGS)))),$(if $(filter -j,$(MAKEFLAGS)),$(shell nproc),1))
+
 GDS          := $(CELLS:%=build/gds/%.gds)
 CDL          := $(CELLS:%=build/cdl/%.cdl)
 LEF          := $(CELLS:%=build/lef/%.lef) build/lef/etm_site.lef
+EXTRACTED    := $(CELLS:%=build/extracted/%.spice)
+LIBERTY      := build/lib/characterised
 VERILOG      := $(CELLS:%=build/verilog/%.v)
 MAG          := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all venv tech layout netlist abstract verilog mag views test signoff check pending clean
+.PHONY: all venv tech layout netlist abstract extract characterise verilog mag views test signoff check pending clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(GDS)
 
-all: tech layout netlist abstract verilog mag
+# Each stage names the stages it reads, so that make -j runs them in order.
+all: tech layout netlist abstract extract characterise verilog mag
 
 # ---- environment -----------------------------------------------------------
 
@@ -59,7 +64,7 @@ tech: venv
 $(TECH): rules/relaxed_rules.csv etchmargin/rules.py etchmargin/tech.py $(KIT_FILES)
 	$(PYTHON) -m etchmargin.rules --resolved $@
 
-layout: venv
+layout: venv tech
 	@$(STAMP) layout start
 	$(MAKE) --no-print-directory $(GDS)
 	@$(STAMP) layout end
@@ -69,17 +74,27 @@ netlist: venv
 	$(MAKE) --no-print-directory $(CDL)
 	@$(STAMP) netlist end
 
-abstract: venv
+abstract: venv layout
 	@$(STAMP) abstract start
 	$(MAKE) --no-print-directory $(LEF)
 	@$(STAMP) abstract end
 
-verilog: venv
+extract: venv layout netlist
+	@$(STAMP) extract start
+	$(MAKE) --no-print-directory $(EXTRACTED)
+	@$(STAMP) extract end
+
+characterise: venv extract abstract
+	@$(STAMP) character start
+	$(MAKE) --no-print-directory $(LIBERTY)
+	@$(STAMP) character end
+
+verilog: venv characterise
 	@$(STAMP) verilog start
 	$(MAKE) --no-print-directory $(VERILOG)
 	@$(STAMP) verilog end
 
-mag: venv
+mag: venv layout
 	@$(STAMP) mag start
 	$(MAKE) --no-print-directory $(MAG)
 	@$(STAMP) mag end
@@ -96,7 +111,18 @@ build/lef/%.lef: build/gds/%.gds cells/%/spec.toml $(SOURCES) $(TECH)
 build/lef/etm_site.lef: $(SOURCES)
 	$(ETM) abstract --site
 
-build/verilog/%.v: cells/%/spec.toml $(SOURCES)
+# signoff extract writes the netlist that signoff simulates again, so the
+# tables are made on exactly that netlist.
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	signoff extract signoff/etchmargin.toml $*
+
+# One run makes the Liberty of every corner of the limits file.
+$(LIBERTY): $(EXTRACTED) $(LEF) $(SOURCES) $(wildcard etchmargin/templates/*) \
+            $(CELLS:%=cells/%/spec.toml) signoff/etchmargin.limits.toml
+	$(ETM) characterise --jobs $(JOBS)
+	touch $@
+
+build/verilog/%.v: cells/%/spec.toml $(LIBERTY) $(SOURCES)
 	$(ETM) verilog $*
 
 build/mag/%.mag: build/gds/%.gds

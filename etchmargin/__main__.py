@@ -8,9 +8,11 @@ from pathlib import Path
 from etchmargin import ROOT, mag, netlist, spec, verilog
 from etchmargin.errors import BuildError
 from etchmargin.output import write_text
+from etchmargin.spec import shown as spec_shown
 
 USAGE = ("usage: python -m etchmargin {netlist|verilog|abstract|mag|layout|views} [CELL ...]\n"
-         "       python -m etchmargin abstract --site   (the site LEF alone; no cells writes it too)")
+         "       python -m etchmargin abstract --site   (the site LEF alone; no cells writes it too)\n"
+         "       python -m etchmargin characterise [--jobs N] [CELL ...]")
 
 # released folder and file of one cell, each copied from build/
 VIEWS = (
@@ -18,6 +20,9 @@ VIEWS = (
     ("lef",     "{cell}.lef"),
     ("verilog", "{cell}.v"),
 )
+
+# corner whose Liberty gives the Verilog path delays
+SPECIFY_CORNER = "tt"
 
 
 def load(name):
@@ -35,7 +40,31 @@ def build_netlist(cells):
 
 
 def build_verilog(cells):
-    return [verilog.write(load(cell)) for cell in cells]
+    from etchmargin import specify, timing
+
+    path = ROOT / "build" / "lib" / f"{timing.corner(SPECIFY_CORNER).library}.lib"
+    library = specify.read(path)
+    written = []
+    for cell in cells:
+        spec = load(cell)
+        logic = any(pin.function for pin in spec.pins)
+        lines = specify.lines(library, cell, path) if logic else None
+        written.append(verilog.write(spec, specify_lines=lines, delays_from=spec_shown(path)))
+    return written
+
+
+def build_characterise(arguments):
+    from etchmargin import characterise
+
+    workers = 1
+    if arguments[:1] == ["--jobs"]:
+        if len(arguments) < 2 or not arguments[1].isdigit() or int(arguments[1]) < 1:
+            raise BuildError("--jobs takes a positive count")
+        workers, arguments = int(arguments[1]), arguments[2:]
+    cells = arguments or spec.all_cells()
+    for cell in cells:
+        load(cell)
+    return characterise.libraries(cells, workers)
 
 
 def build_abstract(cells):
@@ -87,15 +116,21 @@ STAGES = {
     "views":    copy_views,
 }
 
+# stages that read their own options
+OPTIONED = {"characterise": build_characterise}
+
 
 def main(arguments):
-    if not arguments or arguments[0] not in STAGES:
+    if not arguments or arguments[0] not in (*STAGES, *OPTIONED):
         print(USAGE, file=sys.stderr)
         return 2
     stage, cells = arguments[0], arguments[1:]
 
     try:
-        written = STAGES[stage](cells or spec.all_cells())
+        if stage in OPTIONED:
+            written = OPTIONED[stage](cells)
+        else:
+            written = STAGES[stage](cells or spec.all_cells())
         if stage == "abstract" and not cells:
             written += build_abstract(["--site"])
     except BuildError as error:

@@ -31,8 +31,10 @@ RUN_TIMEOUT = 600
 
 START        = 0.05e-9
 SETTLE_FIXED = 2e-9
-SETTLE_PER_F = 80e3
-MAX_STEP     = 2e-12
+SETTLE_PER_F = 30e3
+STEP_SHARE   = 0.1
+STEP_LEAST   = 2e-12
+STEP_MOST    = 50e-12
 LOOK_BACK    = 1e-12
 RAIL_MARGIN  = 0.1
 
@@ -73,6 +75,7 @@ def header(title, corner, netlist):
         f"* {title}",
         f'.lib "{library}" {corner.process}',
         ".option seed=1",
+        ".option method=gear trtol=1",
         f".temp {corner.temp:g}",
         f'.include "{netlist}"',
         "vvpwr vpwr 0 {:g}".format(corner.vdd),
@@ -96,7 +99,7 @@ class Point:
 def windows(slew, load):
     """Input ramp, start of each edge and stop time of one grid point, in s."""
     ramp = slew * 1e-9 / (timing.SLEW_HIGH - timing.SLEW_LOW)
-    settle = SETTLE_FIXED + 2 * ramp + SETTLE_PER_F * load * 1e-12
+    settle = SETTLE_FIXED + ramp + SETTLE_PER_F * load * 1e-12
     first = START
     second = first + ramp + settle
     return ramp, first, second, second + ramp + settle
@@ -121,11 +124,19 @@ def arc_deck(cell, arc, corner, netlist, pins, points):
     for name in sides:
         lines.append(f"v{net(name)} {net(name)} 0 dc 0")
 
-    lines += [".control", "set num_threads=1"]
+    # The longest step is a tenth of the faster output edge of the point
+    # before, on the next smaller load, because the edges only slow down as
+    # the load grows. The first load of a row takes the least step.
+    lines += [".control", "set num_threads=1", f"let step = {STEP_LEAST:.1e}"]
+    previous = None
     for point in points:
         state = arc.states[point.state]
         slew, load = GRID.slews[point.slew], GRID.loads[point.load]
         ramp, first, second, stop = windows(slew, load)
+        follows = previous is not None and (previous.state, previous.slew, previous.load + 1) == (
+            point.state, point.slew, point.load)
+        step = "$&step" if follows else f"{STEP_LEAST:.1e}"
+        previous = point
         edges = (state.rise_output, "fall" if state.rise_output == "rise" else "rise")
         lines += [f"alter v{net(name)} dc = {value * vdd:g}" for name, value in state.side]
         lines += [
@@ -134,7 +145,7 @@ def arc_deck(cell, arc, corner, netlist, pins, points):
             f"alterparam first={first:.6e}",
             f"alterparam second={second:.6e}",
             "reset",
-            f"tran {MAX_STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}",
+            f"tran {STEP_LEAST:.1e} {stop:.6e} 0 {step}",
         ]
         names = []
         for window, (input_edge, output_edge, start, end) in enumerate(
@@ -155,6 +166,13 @@ def arc_deck(cell, arc, corner, netlist, pins, points):
             names += [delay, slope, charge, pin_charge, leak, level]
         fields = " ".join(f"{name}=$&{name}" for name in names)
         lines.append(f'echo "ETM {point.state} {point.slew} {point.load} {fields}"')
+        lines += [
+            "let step = slope0",
+            "if slope1 < step", "  let step = slope1", "end",
+            f"let step = step * {STEP_SHARE:g}",
+            f"if step < {STEP_LEAST:.1e}", f"  let step = {STEP_LEAST:.1e}", "end",
+            f"if step > {STEP_MOST:.1e}", f"  let step = {STEP_MOST:.1e}", "end",
+        ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -143,8 +143,12 @@ Where the two runs differ, both figures are given.
      - Blocks CI (60 minutes)
      - A 5 by 5 grid, side states screened at the centre point, full grids
        for the two slowest states, and jobs split by arc (section 7).
-     - Pending (etm:views:liberty). The timed run comes with the
-       characteriser.
+     - The characteriser runs the 5 by 5 grid with the screening, one
+       process an arc. Its timed run on etm_inv_1 and etm_tap_1 and the
+       extrapolation to all 12 cells are in the characterisation document,
+       section 7. The extrapolation gives about 20.5 minutes on 2 cores
+       against the 13 planned, so the budget is not met
+       (etm:ci:characterise_time).
    * - R8
      - The restore proof with 30 mismatch samples for each CPL cell and
        each row meant 192 runs with a model load each (16 core-minutes of

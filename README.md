@@ -8,10 +8,10 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 | command      | what it does |
 |--------------|--------------|
-| `make`       | builds every cell under `build/`: resolved rule table, GDS, CDL, LEF, Verilog |
+| `make`       | builds every cell under `build/`: resolved rule table, GDS, CDL, LEF, extracted netlist, Liberty at every locked corner, Verilog |
 | `make check` | builds, runs the tests (pytest) and the pin-access run, runs `signoff run signoff/etchmargin.toml` and prints `signoff/pending` |
 
-`make pin-access` places and routes a chain of eight etm_inv_1 with OpenROAD on the sky130hs tracks and fails unless every via cut that reaches a signal pin lies inside the pin. `make views` copies the built CDL, LEF and Verilog into the committed folders `cdl/`, `lef/` and `verilog/`. CI never runs it, so a view left stale after a source change fails sign-off. `make mag` writes a Magic view of each cell under `build/mag/`.
+`make characterise` runs ngspice on the netlists that `signoff extract` writes and makes one Liberty file a corner in `build/lib/`, with as many parallel ngspice runs as make's `-j` gives (`make -j4 characterise`). `make review-benches` runs the ngspice decks behind the figures of the design review. `make pin-access` places and routes a chain of eight etm_inv_1 with OpenROAD on the sky130hs tracks and fails unless every via cut that reaches a signal pin lies inside the pin. `make views` copies the built CDL, LEF, Liberty and Verilog into the committed folders `cdl/`, `lef/`, `lib/` and `verilog/`. CI never runs it, so a view left stale after a source change fails sign-off. `make mag` writes a Magic view of each cell under `build/mag/`.
 
 CI runs `.ci/run`, which installs the system and Python packages and then calls `make check`.
 
@@ -24,6 +24,7 @@ The project needs the tools below on `PATH`, and the sky130A PDK under `PDK_ROOT
 | `signoff` | the library's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | Magic 8.3, Netgen, KLayout 0.30 | used by `signoff` for DRC, LVS and extraction; Magic also writes `build/mag/` |
 | ngspice 45 | characterisation and benches |
+| OpenSTA, Yosys | Liberty tests |
 | Icarus Verilog | Verilog model tests |
 | OpenROAD | the pin-access run, with the sky130hs platform under `FLOW_HOME` (default `/opt/orfs/flow`) |
 | Python 3.11 | the generator, in `.venv` |
@@ -36,10 +37,12 @@ gdsfactory is pinned to 9.45.0, the newest release that installs on Python 3.11.
 
 | path | contents |
 |------|----------|
-| `etchmargin/` | the Python package: tech stage, rule table, PCells, spec reader, netlist, LEF, Verilog and Magic stages |
+| `etchmargin/` | the Python package: tech stage, rule table, PCells, spec reader, netlist, LEF, arcs, characteriser, Liberty, Verilog and Magic stages, pin-access judge |
 | `cells/CELL/` | `spec.toml` and `layout.py` of each cell |
 | `rules/relaxed_rules.csv` | the relaxed rule table |
-| `cdl/`, `lef/`, `verilog/` | committed views, compared with rebuilt ones by `signoff` |
+| `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, compared with rebuilt ones by `signoff` |
+| `benches/` | ngspice decks of the design review and the characterisation cost benchmark |
+| `flow/pin_access/` | the OpenROAD pin-access run |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest files, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted patches |
-| `doc/` | template, rule table and design review |
+| `doc/` | template, rule table, characterisation and design review |

@@ -89,7 +89,8 @@ because the choice of states is made in Python between the two. Leakage is
 one process a cell and corner. Every process has its own folder under
 ``build/characterise/CORNER/CELL/``, and the processes run on a pool of
 workers whose count is the ``-j`` of make (``make -j4 characterise``), or one
-without it. The same netlists give the same libraries for any worker count.
+without it. Runs with one and with three workers wrote byte-identical
+libraries, equal to the committed ones.
 
 The transient step is bounded from above by a tenth of the faster output
 edge of the grid point before it on the next smaller load, between 2 ps and

@@ -43,7 +43,7 @@ NUMBER      = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 
 
 def _site(cell, corner, arc=None):
-    where = f"{cell} {arc.related}->{arc.pin}" if arc else cell
+    where = f"{cell} {arc.related}->{arc.pin}" if arc else f"{cell} leakage"
     return f"{where} at {corner.name}"
 
 
@@ -353,9 +353,9 @@ def jobs_for(cells, corners):
     for corner in corners:
         for cell in cells:
             spec = cellspec.load(cellspec.spec_path(cell))
-            jobs.append(("leakage", cell, spec, None, corner))
             for arc in cellarcs.arcs(spec):
                 jobs.append(("arc", cell, spec, arc, corner))
+            jobs.append(("leakage", cell, spec, None, corner))
     return jobs
 
 

@@ -179,7 +179,7 @@ def test_missing_or_garbled_netlist_fails(scratch, netlist, words):
     if netlist is not None:
         (scratch / "extracted" / "etm_inv_1.spice").write_text(netlist)
     stale_libraries(scratch)
-    with pytest.raises(BuildError, match=rf"etm_inv_1 (A->Y )?at (tt|ss): .*{words}"):
+    with pytest.raises(BuildError, match=rf"etm_inv_1 A->Y at tt: .*{words}"):
         characterise.libraries(["etm_inv_1"], workers=2, report=lambda text: None)
     assert_no_library(scratch)
 
@@ -193,7 +193,7 @@ def test_unparsed_measure_fails(scratch, monkeypatch):
                 for text in deck.splitlines() if text.startswith('echo "ETM ')]
 
     monkeypatch.setattr(characterise, "run", run)
-    with pytest.raises(BuildError, match=r"etm_inv_1 (A->Y |)at (tt|ss): measure '\w+' has no value"):
+    with pytest.raises(BuildError, match=r"etm_inv_1 A->Y at tt: measure '\w+' has no value"):
         characterise.libraries(["etm_inv_1"], report=lambda text: None)
     assert_no_library(scratch)
 
@@ -201,6 +201,6 @@ def test_unparsed_measure_fails(scratch, monkeypatch):
 def test_failed_ngspice_run_fails(scratch):
     (scratch / "extracted" / "etm_inv_1.spice").write_text(NETLIST.replace("pfet_01v8", "pfet_nokit"))
     stale_libraries(scratch)
-    with pytest.raises(BuildError, match=r"etm_inv_1 (A->Y )?at (tt|ss): ngspice failed \(exit 1\)"):
+    with pytest.raises(BuildError, match=r"etm_inv_1 A->Y at tt: ngspice failed \(exit 1\)"):
         characterise.libraries(["etm_inv_1"], workers=2, report=lambda text: None)
     assert_no_library(scratch)

@@ -33,7 +33,8 @@ LIBERTY      := build/lib/characterised
 VERILOG      := $(CELLS:%=build/verilog/%.v)
 MAG          := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all venv tech layout netlist abstract extract characterise verilog mag views test signoff check pending clean
+.PHONY: all venv tech layout netlist abstract extract characterise verilog mag views test signoff check pending clean \
+        check-relaxed check-contacts check-template own-checks
 .DELETE_ON_ERROR:
 .SECONDARY: $(GDS)
 
@@ -138,6 +139,25 @@ views: all
 include flow/pin_access/pin_access.mk
 include benches/review/review.mk
 
+# ---- own checks -------------------------------------------------------------
+
+check-relaxed: venv layout
+	@$(STAMP) relaxed start
+	$(PYTHON) -m etchmargin.relaxed --abutted
+	@$(STAMP) relaxed end
+
+check-contacts: venv layout
+	@$(STAMP) contacts start
+	$(PYTHON) -m etchmargin.contacts
+	@$(STAMP) contacts end
+
+check-template: venv layout
+	@$(STAMP) template start
+	$(PYTHON) -m etchmargin.templatecheck
+	@$(STAMP) template end
+
+own-checks: check-relaxed check-contacts check-template
+
 test: venv
 	@$(STAMP) pytest start
 	$(PYTHON) -m pytest -q
@@ -154,7 +174,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: test pin-access signoff
+check: test pin-access own-checks signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,6 @@
+* empty_value.cdl: a device line whose last parameter has no value
+
+.SUBCKT etm_inv_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ENDS etm_inv_1

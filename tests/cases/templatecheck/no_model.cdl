@@ -1,0 +1,6 @@
+* no_model.cdl: a device line with parameters and nothing else
+
+.SUBCKT etm_inv_1 A VGND VNB VPB VPWR Y
+XMN0 w=0.42 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ENDS etm_inv_1

@@ -1,0 +1,7 @@
+* resistor.cdl: etm_inv_1 with a resistor element on its output
+
+.SUBCKT etm_inv_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+R0 Y VGND 1000
+.ENDS etm_inv_1

@@ -1,0 +1,6 @@
+* trailing_word.cdl: a device line with a word after its parameters
+
+.SUBCKT etm_inv_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ENDS etm_inv_1

@@ -1,6 +1,6 @@
 # Layout mutants of the first random draw
 
-The cases in this folder are layout mutants of etm_inv_1 and etm_tap_1 that pass the library's sign-off although each one is a rule fault or a departure from the row template. They come from a draw of 48 random mutants of the built GDS of the two cells (seed 20261219), run through `signoff run signoff/etchmargin.toml --only drc,lvs,lef,abutment,pex,original`. Sign-off caught 32 of them. Ten of the 16 that passed are kept here, because the project's own checks, the relaxed-rule DRC deck and the template check, must catch them. Neither check is written yet.
+The cases in this folder are layout mutants of etm_inv_1 and etm_tap_1 that pass the library's sign-off although each one is a rule fault or a departure from the row template. They come from a draw of 48 random mutants of the built GDS of the two cells (seed 20261219), run through `signoff run signoff/etchmargin.toml --only drc,lvs,lef,abutment,pex,original`. Sign-off caught 32 of them. Ten of the 16 that passed are kept here, because the project's own checks, the relaxed-rule DRC deck and the template check, must catch them.
 
 ## 1 Cases
 
@@ -19,7 +19,7 @@ Every case moves or grows one shape by one 0.005 µm grid step, or deletes it. T
 | `inv_areaid_short`    | etm_inv_1 | areaid.standardc shrunk 0.005 at the left edge | template |
 | `tap_areaid_long`     | etm_tap_1 | areaid.standardc grown 0.005 below the cell box | template |
 
-Each case stands in `signoff/pending` as `etm:mutant:NAME` until its check exists. From then on it is a test that must fail that check, and a case the check passes is a miss of the check.
+Each case stands in `signoff/pending` as `etm:mutant:NAME` until its check exists. From then on it is a test that must fail that check, and a case the check passes is a miss of the check. The template cases are tests of `tests/test_templatecheck.py`, and each fails the template check.
 
 ## 2 Case files
 

@@ -141,9 +141,12 @@ include benches/review/review.mk
 
 # ---- own checks -------------------------------------------------------------
 
+# Both runs report before the target fails, so one fault does not hide the
+# other.
 check-relaxed: venv layout
 	@$(STAMP) relaxed start
-	$(PYTHON) -m etchmargin.relaxed --abutted
+	status=0; $(PYTHON) -m etchmargin.relaxed || status=1; \
+	$(PYTHON) -m etchmargin.relaxed --abutted || status=1; exit $$status
 	@$(STAMP) relaxed end
 
 check-contacts: venv layout

@@ -132,6 +132,35 @@ no diffusion, fails the build. For etm_inv_1 the gate area of A is (0.42 + 1.12)
 and the drain area of Y is (0.42 + 1.12) x 0.30 = 0.462 µm², where 0.30 µm
 is licon.11 + licon.1 + licon.5 at their relaxed values.
 
+4.5 Template check
+------------------
+
+``make check-template`` (``python -m etchmargin.templatecheck``) holds every
+built cell to the values of section 2, exactly at the database unit, so a
+shape one grid larger or smaller is a departure. The items and the way each
+is compared are listed below. The implant layout is picked by the cell's
+class, so a CORE WELLTAP cell must carry the swapped implants of section 4.2
+and any other cell the logic implants.
+
+=====================  ======================================================
+item                   comparison
+=====================  ======================================================
+met1 rails             every met1 shape touching a rail equals the rail box
+li1 rails              the 0.17 µm band is covered, nothing joined to it
+                       reaches past its outer edge or the side edges, and at
+                       each side edge the li1 is exactly the band
+nwell, nsdm, psdm      each layer equals the template's shapes
+areaid.standardc       one rectangle equal to the cell box
+width                  a whole number of sites, equal to the spec, at most
+                       28.5 µm unless the cell is CORE WELLTAP
+signal pins            two or more landings (section 4.3)
+devices                only nfet_01v8 and pfet_01v8 in the committed CDL
+=====================  ======================================================
+
+The npc band, the rail mcon stitches, the supply labels and the device bands
+are not checked. A bump on the inner side of an li1 rail that reaches
+neither side edge looks like a source strap and is not caught.
+
 5 Runs
 ======
 

@@ -19,7 +19,7 @@ Every case moves or grows one shape by one 0.005 µm grid step, or deletes it. T
 | `inv_areaid_short`    | etm_inv_1 | areaid.standardc shrunk 0.005 at the left edge | template |
 | `tap_areaid_long`     | etm_tap_1 | areaid.standardc grown 0.005 below the cell box | template |
 
-Each case stands in `signoff/pending` as `etm:mutant:NAME` until its check exists. From then on it is a test that must fail that check, and a case the check passes is a miss of the check. The template cases are tests of `tests/test_templatecheck.py`, and each fails the template check.
+Each case stands in `signoff/pending` as `etm:mutant:NAME` until its check exists. From then on it is a test that must fail that check, and a case the check passes is a miss of the check. The template cases are tests of `tests/test_templatecheck.py` and the relaxed DRC cases tests of `tests/test_relaxed.py`, and each fails its check.
 
 ## 2 Case files
 

@@ -34,7 +34,7 @@ VERILOG      := $(CELLS:%=build/verilog/%.v)
 MAG          := $(CELLS:%=build/mag/%.mag)
 
 .PHONY: all venv tech layout netlist abstract extract characterise verilog mag views test signoff check pending clean \
-        check-relaxed check-contacts check-template own-checks
+        check-relaxed check-contacts check-template own-checks datasheets datasheets-commit
 .DELETE_ON_ERROR:
 .SECONDARY: $(GDS)
 
@@ -172,6 +172,20 @@ signoff: all
 	status=0; signoff run signoff/etchmargin.toml || status=$$?; \
 	$(STAMP) signoff end; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# ---- datasheets --------------------------------------------------------------
+
+# Pages read the committed views, build/gds/ and the spec/values.csv of the
+# last signoff run, so run make signoff first. Without that file each page
+# says that the restore proof figures are not available.
+datasheets: venv layout
+	@$(STAMP) datasheet start
+	$(PYTHON) -m etchmargin.datasheet
+	@$(STAMP) datasheet end
+
+# Copies the pages into doc/datasheets/; the pictures stay in build/.
+datasheets-commit: datasheets
+	$(PYTHON) -m etchmargin.datasheet --commit
 
 pending:
 	@echo "---- signoff/pending ----"

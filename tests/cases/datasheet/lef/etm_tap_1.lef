@@ -1,0 +1,15 @@
+# etm_tap_1: LEF of the datasheet tests
+
+VERSION 5.7 ;
+
+MACRO etm_tap_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.480 BY 3.330 ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VGND
+END etm_tap_1
+
+END LIBRARY

@@ -107,7 +107,10 @@ Where the two runs differ, both figures are given.
      - COUT is static CMOS from the buffered rails (section 2), and no
        output inverter is driven from an unrestored pass node
        (section 2.1).
-     - Pending (etm:cell:etm_ha_1, etm:bench:static).
+     - etm_ha_1 draws COUT as the NOR of a_n and b_n. The static-current
+       row of the restore proof holds it on the extracted netlist, at
+       0.045 nA per transistor at tt and 0.28 nA at ss against 1 nA, in
+       the last ``signoff run signoff/etchmargin.toml``.
    * - R5
      - Without fill, gaps of one to three sites leave nwell spacing of 0.10
        to 1.06 µm against nwell.2a (1.27 µm). The nwell reaches 0.19 µm
@@ -162,9 +165,12 @@ Where the two runs differ, both figures are given.
      - All CPL cells in one settle deck and one DC deck, mismatch samples
        on the settle row only, and a build for each ``[[fault]]`` that
        remakes only what its patch touches (section 9.2).
-     - Pending (etm:bench:settle). CI prints the measured time of every
-       stage, the signoff run among them. The one fault planted so far
-       rebuilds only build/cdl/etm_inv_1.cdl.
+     - benches/restore/settle.sp and dc.sp hold both CPL cells, so a run
+       loads the models once, and the 30 mismatch samples run on the settle
+       rows only. ``signoff run signoff/etchmargin.toml`` took 75 s on this
+       machine's 8 cores with the 30-sample rows, of which the spec group
+       took 55 s. Each of the five planted faults rebuilds only the file its
+       patch touches.
    * - R9
      - Magic's latch-up rules want every diffusion within 15 µm of a tap
        contact, so a tapless cell between two taps can be at most about

@@ -93,16 +93,23 @@ and centred 0.03 µm off its track, and the router put its contact on the
 track, partly outside the pin. The rule is enforced when the LEF is written,
 so a cell whose pin misses it fails the build.
 
-The table below gives the landings of the cells drawn so far, as
-``test_inverter_landings`` in ``tests/test_pins.py`` counts them on a
-freshly built GDS.
+The table below gives the landings of every signal pin, as
+``test_landings_table`` in ``tests/test_pins.py`` counts them on freshly
+built GDS and compares them with this table.
 
-=========  ===  ================================  =========
-cell       pin  li1 shape (x, µm)                 landings
-=========  ===  ================================  =========
-etm_inv_1  A    0.155 to 0.355, on track 0.24     4
-etm_inv_1  Y    1.005 to 1.285, on track 1.20     6
-=========  ===  ================================  =========
+==========  ====  ===========  ========
+cell        pin   track (µm)   landings
+==========  ====  ===========  ========
+etm_ha_1    A     0.24         4
+etm_ha_1    B     10.32        4
+etm_ha_1    COUT  8.40         3
+etm_ha_1    SUM   7.44         3
+etm_inv_1   A     0.24         4
+etm_inv_1   Y     1.20         6
+etm_xor2_1  A     0.24         4
+etm_xor2_1  B     8.40         4
+etm_xor2_1  X     6.48         3
+==========  ====  ===========  ========
 
 The li1 of pin A reaches 0.03 µm left of its gate licon so that the landing
 on the 0.24 µm track is whole. The licon itself stays 0.185 µm from the edge

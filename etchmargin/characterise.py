@@ -75,7 +75,6 @@ def header(title, corner, netlist):
         f"* {title}",
         f'.lib "{library}" {corner.process}',
         ".option seed=1",
-        ".option method=gear trtol=1",
         f".temp {corner.temp:g}",
         f'.include "{netlist}"',
         "vvpwr vpwr 0 {:g}".format(corner.vdd),
@@ -112,9 +111,12 @@ def arc_deck(cell, arc, corner, netlist, pins, points):
     low, high = timing.SLEW_LOW * vdd, timing.SLEW_HIGH * vdd
     related, output = net(arc.related), net(arc.pin)
 
+    # The resistor networks of an RC extraction stall the step at an input
+    # edge with the default current tolerance of 1 pA, so arcs run at 1 nA.
     lines = header(f"{cell} {arc.related} to {arc.pin} at {corner.name}", corner, netlist)
     lines += [
-        ".param ramp=1n load=1f first=1n second=2n",
+        ".option method=gear trtol=1 abstol=1e-9",
+        ".param ramp=1n load=1f first=1n second=3n",
         f"v{related} {related} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} "
         f"{{second+ramp}} 0)",
         f"cload {output} 0 {{load}}",
@@ -138,15 +140,17 @@ def arc_deck(cell, arc, corner, netlist, pins, points):
         step = "$&step" if follows else f"{STEP_LEAST:.1e}"
         previous = point
         edges = (state.rise_output, "fall" if state.rise_output == "rise" else "rise")
-        lines += [f"alter v{net(name)} dc = {value * vdd:g}" for name, value in state.side]
+        # reset takes the netlist back to its parameters, so the side inputs
+        # are altered after it
         lines += [
             f"alterparam ramp={ramp:.6e}",
             f"alterparam load={load * 1e-12:.6e}",
             f"alterparam first={first:.6e}",
             f"alterparam second={second:.6e}",
             "reset",
-            f"tran {STEP_LEAST:.1e} {stop:.6e} 0 {step}",
         ]
+        lines += [f"alter v{net(name)} dc = {value * vdd:g}" for name, value in state.side]
+        lines.append(f"tran {STEP_LEAST:.1e} {stop:.6e} 0 {step}")
         names = []
         for window, (input_edge, output_edge, start, end) in enumerate(
                 (("rise", edges[0], first, second), ("fall", edges[1], second, stop))):

@@ -5,7 +5,7 @@
 import klayout.db as kdb
 import pytest
 
-from etchmargin import layout, lef, pins, spec, tech, template
+from etchmargin import ROOT, layout, lef, pins, spec, tech, template
 from etchmargin.errors import BuildError
 
 DBU  = 0.001
@@ -102,12 +102,26 @@ def test_every_signal_pin_holds_two_landings(built):
         assert len(pins.landings(boxes, cell.sites * template.SITE_WIDTH, geometry.dbu)) >= 2, (name, pin)
 
 
-def test_inverter_landings(built):
-    cell, _, geometry, ports = built["etm_inv_1"]
-    found = {pin: pins.landings([box for _, boxes in ports[pin] for box in boxes], 1.44, geometry.dbu)
-             for pin in ("A", "Y")}
-    assert {pin: (len(points), {x for x, _ in points}) for pin, points in found.items()} == {
-        "A": (4, {0.24}), "Y": (6, {1.2})}
+def test_landings_table(built):
+    """The landings table of the row template document, against the cells."""
+    text = (ROOT / "doc" / "template.rst").read_text()
+    table = text[text.index("cell        pin   track"):]
+    documented = {}
+    for line in table.splitlines()[2:]:
+        if line.startswith("="):
+            break
+        cell, pin, track, count = line.split()
+        documented[cell, pin] = (float(track), int(count))
+
+    found = {}
+    for name, pin in signal_pins(built):
+        cell, _, geometry, ports = built[name]
+        points = pins.landings([box for layer, boxes in ports[pin] if layer == "li1" for box in boxes],
+                               cell.sites * template.SITE_WIDTH, geometry.dbu)
+        tracks = {x for x, _ in points}
+        assert len(tracks) == 1, (name, pin, tracks)
+        found[name, pin] = (round(tracks.pop(), 3), len(points))
+    assert found == documented
 
 
 @pytest.mark.parametrize("dx", [-GRID, GRID])

@@ -11,7 +11,8 @@ Characterisation of the etm\_ cells
 
 Every cell is characterised on the netlist that ``signoff extract`` writes
 (``build/extracted/CELL.spice``), which is the netlist that sign-off
-simulates again, with the kit's combined models
+simulates again. The CPL cells are extracted with wire resistance and the
+others with capacitance only. The models are the kit's combined models
 (``libs.tech/combined/sky130.lib.spice``). The corners are read from the
 locked limits file, and each gives one library.
 
@@ -102,7 +103,11 @@ transient of the extracted kit full adder as 0.80 s with a 2 ps step and
 longer settling windows, 0.59 s with the present windows and
 the 2 ps step, and 0.20 s with the present step rule.
 
-The gear integration method is used with a transient tolerance (trtol) of 1.
+The arc decks use the gear integration method with a transient tolerance
+(trtol) of 1 and a current tolerance (abstol) of 1 nA. At the default of
+1 pA the RC-extracted CPL cells stopped with a time step too small just
+after an input edge at the slowest slew. The operating points of the
+leakage decks keep the default tolerance.
 
 5 Verilog path delays
 =====================
@@ -124,53 +129,59 @@ to simulate, and it asks no stated bench of it, so none is given.
 ======
 
 The times below were measured on this machine (8 cores, Intel Xeon) by
-``python -m etchmargin characterise --jobs 1`` and ``--jobs 2``, which print
-each job's time. A model load takes about 4 s, so the leakage jobs are
-almost all load.
+``python -m etchmargin characterise --jobs 2``, which prints each job's
+time, for the four cells drawn so far. A model load takes about 4 s, so the
+leakage jobs are almost all load. The whole run took 2 min 39 s.
 
-=====  =========  ===========  ============  ============
-corner cell       job          jobs 1 (s)    jobs 2 (s)
-=====  =========  ===========  ============  ============
-tt     etm_inv_1  leakage      3.9           3.8
-tt     etm_inv_1  A to Y       4.9           4.9
-tt     etm_tap_1  leakage      3.9           4.2
-ss     etm_inv_1  leakage      3.9           4.3
-ss     etm_inv_1  A to Y       4.8           5.2
-ss     etm_tap_1  leakage      4.0           4.2
-=====  =========  ===========  ============  ============
+==========  ===========  ======  ======
+cell        job          tt (s)  ss (s)
+==========  ===========  ======  ======
+etm_inv_1   A to Y       5.0     4.3
+etm_inv_1   leakage      4.1     3.6
+etm_tap_1   leakage      3.5     3.6
+etm_xor2_1  A to X       23.2    24.0
+etm_xor2_1  B to X       23.0    24.3
+etm_xor2_1  leakage      3.8     3.7
+etm_ha_1    A to COUT    16.0    16.8
+etm_ha_1    B to COUT    17.3    17.8
+etm_ha_1    A to SUM     26.1    29.8
+etm_ha_1    B to SUM     28.8    29.3
+etm_ha_1    leakage      4.0     3.5
+==========  ===========  ======  ======
 
-The whole run took 25.6 s with one worker and 13.6 s with two. Per cell and
-corner etm_inv_1 takes about 8.8 s and etm_tap_1 about 4 s. The A to Y arc
-spends about 1.0 s on its 25 transients (0.04 s each).
+An arc of etm_inv_1 spends about 1 s on its 25 transients (0.04 s each).
+The RC-extracted CPL cells cost far more: an etm_xor2_1 arc spends about
+19 s on 50 transients (0.38 s each), an etm_ha_1 SUM arc about 24 s on 50
+(0.48 s each) and a COUT arc about 13 s on 25 (0.5 s each).
 
-The larger cells are extrapolated from the transients and model loads that
-their arcs need, counted from their functions, and from the cost of one
-transient of the extracted kit full adder (28 devices), measured by
-``python benches/characterise/transient_cost.py`` at 0.20 and 0.28 s in two
-runs. The slower figure is scaled by device count, to 0.34 s for etm_fa_1
-(34 devices) and about 0.7 s for etm_cmpr42_1 (about 70 devices, not drawn
-yet). The device counts of cells not drawn yet are estimates.
+The cells not drawn yet are extrapolated from the transients and model
+loads that their arcs need, counted from their functions, and from the cost
+of a transient of etm_ha_1 (20 devices, 0.48 s) scaled by device count: about
+0.8 s for the full adders (34 devices) and about 1.7 s for etm_cmpr42_1
+(about 70 devices, an estimate). The drawn cells take their measured times.
 
 ============  ====  ===========  ===========  ============  ==============
 cell          arcs  transients   model loads  s/transient   s per corner
 ============  ====  ===========  ===========  ============  ==============
-etm_inv_1     1     25           2            0.04          9
+etm_inv_1     1     25           2            0.04          9 (measured)
 etm_inv_4     1     25           2            0.04          9
 etm_buf_2     1     25           2            0.06          10
 etm_conb_1    0     0            1            --            4
-etm_tap_1     0     0            1            --            4
+etm_tap_1     0     0            1            --            4 (measured)
 etm_fill_1    0     0            1            --            4
-etm_xor2_1    2     100          3            0.2           32
-etm_ha_1      4     150          5            0.2           50
-etm_fa_1      6     312          10           0.34          146
-etm_fa_1w     6     312          10           0.34          146
-etm_fa_2      6     312          10           0.36          152
-etm_cmpr42_1  13    794          27           0.7           664
+etm_xor2_1    2     100          3            0.38          50 (measured)
+etm_ha_1      4     150          5            0.48          92 (measured)
+etm_fa_1      6     312          10           0.8           290
+etm_fa_1w     6     312          10           0.8           290
+etm_fa_2      6     312          10           0.85          305
+etm_cmpr42_1  13    794          27           1.7           1,458
 ============  ====  ===========  ===========  ============  ==============
 
-The sum is about 1,230 s a corner, so tt and ss together take about 41
-core-minutes, or about 20.5 minutes on 2 cores. This is over the 13 minutes
-that the CI plan gives characterisation for 12 cells on 2 cores.
-etm_cmpr42_1 alone takes more than half of it, through its 16-state SUM
-arcs. The overrun is an open item of the CI plan (``etm:ci:characterise_time``
-in ``signoff/pending``).
+The sum is about 2,530 s a corner, so tt and ss together take about 84
+core-minutes, or about 42 minutes on 2 cores. This is over the 13 minutes
+that the CI plan gives characterisation for 12 cells on 2 cores, by a
+factor of about three, and with the other stages it would not fit the
+60-minute CI limit. etm_cmpr42_1 alone takes more than half, through its
+16-state SUM arcs and its size. The overrun is an open item of the CI plan
+(``etm:ci:characterise_time`` in ``signoff/pending``), to be met by a
+change of method, not by dropping work from CI.

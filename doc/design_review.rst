@@ -149,7 +149,7 @@ Where the two runs differ, both figures are given.
      - The characteriser runs the 5 by 5 grid with the screening, one
        process an arc. Its timed run on etm_inv_1 and etm_tap_1 and the
        extrapolation to all 12 cells are in the characterisation document,
-       section 7. The extrapolation gives about 20.5 minutes on 2 cores
+       section 7. The extrapolation gives about 42 minutes on 2 cores
        against the 13 planned, so the budget is not met
        (etm:ci:characterise_time).
    * - R8

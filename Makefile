@@ -191,7 +191,13 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-check: test pin-access own-checks signoff
+# The steps run in this order whatever make's -j, which sets the workers of
+# each step, so that a failed test or own check stops CI before signoff.
+check:
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory pin-access
+	$(MAKE) --no-print-directory own-checks
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

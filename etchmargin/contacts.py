@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from etchmargin import ROOT, spec as cellspec, tech
+from etchmargin import ROOT, gds, spec as cellspec, tech
 from etchmargin.errors import BuildError
 from etchmargin.output import write_text
 
@@ -194,20 +194,7 @@ class Result:
 
 
 def read_cell(path):
-    where = cellspec.shown(path)
-    if not Path(path).is_file():
-        raise BuildError("GDS not found", where)
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise BuildError(f"cannot read GDS: {error}", where) from None
-    tops = list(layout.top_cells())
-    if not tops:
-        raise BuildError("no cell in the GDS", where)
-    if len(tops) > 1:
-        raise BuildError(f"{len(tops)} top cells ({', '.join(cell.name for cell in tops)}), expected one", where)
-    return layout, tops[0], where
+    return gds.single_top(path)
 
 
 def read_layers(layout, cell, where):

@@ -16,6 +16,7 @@ import jinja2
 from liberty.parser import parse_liberty
 
 from etchmargin import ROOT, spec, specify, timing
+from etchmargin.arcs import evaluate
 from etchmargin.errors import BuildError
 from etchmargin.output import replace_from, temporary_beside, write_text
 from etchmargin.spec import shown
@@ -103,22 +104,6 @@ def aligned(header, rows):
 
 
 # ---- functions -------------------------------------------------------------
-
-def evaluate(tree, values):
-    kind, value = tree
-    if kind == "name":
-        return values[value]
-    if kind == "const":
-        return value
-    if kind == "not":
-        return 1 - evaluate(value, values)
-    results = [evaluate(term, values) for term in value]
-    if kind == "and":
-        return int(all(results))
-    if kind == "or":
-        return int(any(results))
-    return sum(results) % 2
-
 
 def truth_table(inputs, functions):
     """Rows of input values then output values, inputs counting up from all 0."""

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from etchmargin import ROOT, spec as cellspec, tech
+from etchmargin import ROOT, gds, spec as cellspec, tech
 from etchmargin.errors import BuildError
 from etchmargin.output import replace_from, temporary_beside, write_text
 
@@ -355,16 +355,7 @@ class Job:
 def read_layout(path, kit=None):
     """(layout, top cell) of a GDS that holds shapes on the deck's layers."""
     path = Path(path)
-    where = cellspec.shown(path)
-    if not path.is_file():
-        raise BuildError("GDS not found", where)
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise BuildError(f"cannot read GDS: {error}", where) from None
-
-    tops = layout.top_cells()
+    layout, tops, where = gds.read(path)
     if not tops:
         raise BuildError("empty GDS: no top cell", where)
     named = [cell for cell in tops if cell.name == path.stem]

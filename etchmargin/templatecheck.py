@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from etchmargin import ROOT, pins, spec as cellspec, tech, template
+from etchmargin import ROOT, gds as gdsfile, pins, spec as cellspec, tech, template
 from etchmargin.errors import BuildError
 from etchmargin.output import write_text
 
@@ -93,24 +93,9 @@ class Drawing:
 
     def __init__(self, gds, kit=None):
         path = Path(gds)
-        self.where = cellspec.shown(path)
-        if not path.is_file():
-            raise BuildError("GDS not found", self.where)
-        if path.stat().st_size == 0:
-            raise BuildError("GDS is empty (0 bytes)", self.where)
-
-        self.layout = kdb.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise BuildError(f"cannot read GDS: {error}", self.where) from None
-        tops = list(self.layout.top_cells())
-        if not tops:
-            raise BuildError("GDS holds no cell", self.where)
-        if len(tops) > 1:
-            names = ", ".join(sorted(cell.name for cell in tops))
-            raise BuildError(f"GDS holds {len(tops)} top cells ({names}), one is expected", self.where)
-        self.cell = tops[0]
+        if path.is_file() and path.stat().st_size == 0:
+            raise BuildError("GDS is empty (0 bytes)", cellspec.shown(path))
+        self.layout, self.cell, self.where = gdsfile.single_top(path)
         if self.cell.is_empty():
             raise BuildError(f"cell {self.cell.name} has no shapes", self.where)
         self.dbu = self.layout.dbu

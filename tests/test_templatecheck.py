@@ -526,7 +526,7 @@ def test_zero_byte_gds_fails(tmp_path):
 def test_gds_without_cells_fails(tmp_path):
     gds = tmp_path / "etm_inv_1.gds"
     kdb.Layout().write(str(gds))
-    with pytest.raises(BuildError, match="GDS holds no cell"):
+    with pytest.raises(BuildError, match="no cell in the GDS"):
         templatecheck.check(gds)
 
 

@@ -39,36 +39,72 @@ MADE_BY = {
     "gds":     "python -m etchmargin layout",
 }
 
-# The Liberty units that the page headings name.
+# The Liberty units that the page headings name. Internal energy is in
+# capacitive_load_unit times voltage_unit squared, so in pJ.
 UNITS = {
     "time_unit":            "1ns",
     "leakage_power_unit":   "1nW",
     "capacitive_load_unit": "1pf",
+    "voltage_unit":         "1V",
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # ---- kit cells -------------------------------------------------------------
 
-KIT_PREFIX = "sky130_fd_sc_hs__"
+KITS = ("sky130_fd_sc_hd", "sky130_fd_sc_hs")
 
-# The hs tap_1 brings its wells out as VPB and VNB pins. tapvpwrvgnd_1 ties
-# them to the rails as etm_tap_1 does, so it is the twin.
-KIT_NAMES = {"etm_tap_1": KIT_PREFIX + "tapvpwrvgnd_1"}
+# The kit's tap_1 brings its wells out as VPB and VNB pins. tapvpwrvgnd_1
+# ties them to the rails as etm_tap_1 does, so it is the twin.
+TWIN_NAMES = {"etm_tap_1": "tapvpwrvgnd_1"}
 
-# Places of the kit's hs views, searched in order. The ORFS platform holds
+# Places of each kit's views, searched in order. The lib entry is a folder
+# that holds one Liberty file a corner. The ORFS sky130hs platform holds
 # the Liberty and LEF only.
-KIT_PLACES = (
-    ("PDK_ROOT", "/opt/pdk", "sky130A/libs.ref/sky130_fd_sc_hs", {
-        "lef":     "lef/sky130_fd_sc_hs.lef",
-        "liberty": "lib/sky130_fd_sc_hs__tt_025C_1v80.lib",
-        "spice":   "spice/sky130_fd_sc_hs.spice",
-    }),
-    ("FLOW_HOME", "/opt/orfs/flow", "platforms/sky130hs", {
-        "lef":     "lef/sky130_fd_sc_hs_merged.lef",
-        "liberty": "lib/sky130_fd_sc_hs__tt_025C_1v80.lib",
-    }),
-)
+KIT_PLACES = {
+    "sky130_fd_sc_hd": (
+        ("PDK_ROOT", "/opt/pdk", "sky130A/libs.ref/sky130_fd_sc_hd", {
+            "lef":   "lef/sky130_fd_sc_hd.lef",
+            "lib":   "lib",
+            "spice": "spice/sky130_fd_sc_hd.spice",
+        }),
+    ),
+    "sky130_fd_sc_hs": (
+        ("PDK_ROOT", "/opt/pdk", "sky130A/libs.ref/sky130_fd_sc_hs", {
+            "lef":   "lef/sky130_fd_sc_hs.lef",
+            "lib":   "lib",
+            "spice": "spice/sky130_fd_sc_hs.spice",
+        }),
+        ("FLOW_HOME", "/opt/orfs/flow", "platforms/sky130hs", {
+            "lef":   "lef/sky130_fd_sc_hs_merged.lef",
+            "lib":   "lib",
+        }),
+    ),
+}
+
+# ---- kit Liberty units -----------------------------------------------------
+
+# Each unit the comparison converts, in ns, pF and V.
+TIME_SCALES        = {"ps": 1e-3, "ns": 1.0}
+CAPACITANCE_SCALES = {"ff": 1e-3, "pf": 1.0}
+VOLTAGE_SCALES     = {"mv": 1e-3, "v": 1.0}
+
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+
+# Measurement thresholds in percent: the Liberty default, which holds where
+# a library leaves one out, and the value of the etm tables.
+THRESHOLDS = {
+    "input_threshold_pct_rise":      (50.0, 100 * timing.DELAY_THRESHOLD),
+    "input_threshold_pct_fall":      (50.0, 100 * timing.DELAY_THRESHOLD),
+    "output_threshold_pct_rise":     (50.0, 100 * timing.DELAY_THRESHOLD),
+    "output_threshold_pct_fall":     (50.0, 100 * timing.DELAY_THRESHOLD),
+    "slew_lower_threshold_pct_rise": (20.0, 100 * timing.SLEW_LOW),
+    "slew_lower_threshold_pct_fall": (20.0, 100 * timing.SLEW_LOW),
+    "slew_upper_threshold_pct_rise": (80.0, 100 * timing.SLEW_HIGH),
+    "slew_upper_threshold_pct_fall": (80.0, 100 * timing.SLEW_HIGH),
+    "slew_derate_from_library":      (1.0,  1.0),
+}
 
 # ---- picture ---------------------------------------------------------------
 
@@ -366,7 +402,7 @@ def corner_figures(library, cell, cell_spec):
     }
 
 
-# ---- kit twin --------------------------------------------------------------
+# ---- kit libraries ---------------------------------------------------------
 
 @dataclass
 class KitFile:
@@ -374,52 +410,79 @@ class KitFile:
     label: str
 
 
-class Kit:
-    """The kit's sky130_fd_sc_hs views that the size comparison reads."""
+@dataclass(frozen=True)
+class Scales:
+    """Library units in ns, pF and V."""
+    time:        float
+    capacitance: float
+    voltage:     float
 
-    def __init__(self, lef, liberty, spice=None):
-        self.lef = lef
-        self.liberty = liberty
-        self.spice = spice
-        self._macros = None
-        self._liberty_text = None
+    @property
+    def energy(self):
+        return self.capacitance * self.voltage ** 2
 
-    @classmethod
-    def find(cls):
-        found = {}
-        searched = {}
-        for variable, default, folder, files in KIT_PLACES:
-            base = Path(os.environ.get(variable, default)) / folder
-            for kind, name in files.items():
-                label = f"${variable}/{folder}/{name}"
-                searched.setdefault(kind, []).append(label)
-                if kind not in found and (base / name).is_file():
-                    found[kind] = KitFile(base / name, label)
-        for kind in ("lef", "liberty"):
-            if kind not in found:
-                raise BuildError(f"the kit's sky130_fd_sc_hs {kind} is not installed "
-                                 f"(looked for {' and '.join(searched[kind])})")
-        return cls(found["lef"], found["liberty"], found.get("spice"))
 
-    def macros(self):
-        if self._macros is None:
-            self._macros = read_lef(self.lef.path, self.lef.label)
-        return self._macros
+def unit_scale(text, scales, attribute, where):
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([A-Za-z]+)\s*", text or "")
+    if match is None or match.group(2).lower() not in scales:
+        raise BuildError(f"{attribute} is {text}, which the datasheet does not convert", where)
+    return float(match.group(1)) * scales[match.group(2).lower()]
 
-    def functions(self, name):
-        """{output: function} of a kit cell, read from its block of the Liberty."""
-        if self._liberty_text is None:
+
+def kit_conditions(file_name, kit):
+    """The corner a kit Liberty file is named for, such as ss_100C_1v60, or None."""
+    match = re.fullmatch(re.escape(kit) + r"__([a-z]{2})_(n?)(\d+)C_(\d+)v(\d+)\.lib", file_name)
+    if match is None:
+        return None
+    process, below, temp, volts, hundredths = match.groups()
+    return timing.Corner(file_name.removesuffix(".lib"), process, float(f"{volts}.{hundredths}"),
+                         -float(temp) if below else float(temp))
+
+
+def nearest_liberty(folder, kit, corner):
+    """The kit Liberty of the corner's process nearest it in supply, then in temperature; None without one."""
+    candidates = []
+    for path in sorted(Path(folder).glob(f"{kit}__*.lib")):
+        conditions = kit_conditions(path.name, kit)
+        if conditions is not None and conditions.process == corner.process:
+            candidates.append((abs(conditions.vdd - corner.vdd), abs(conditions.temp - corner.temp), path.name))
+    if not candidates:
+        return None
+    return Path(folder) / min(candidates)[2]
+
+
+class KitLiberty:
+    """One Liberty file of a kit, cut into cell blocks as they are asked for."""
+
+    def __init__(self, file, kit):
+        self.file = file
+        self.label = file.label
+        self.name = file.path.name
+        self.conditions = kit_conditions(self.name, kit)
+        self._text = None
+        self._header = None
+        self._cells = {}
+
+    def text(self):
+        if self._text is None:
             try:
-                self._liberty_text = self.liberty.path.read_text()
+                self._text = self.file.path.read_text()
             except FileNotFoundError:
-                raise BuildError("Liberty file not found", self.liberty.label) from None
-        text = self._liberty_text
+                raise BuildError("Liberty file not found", self.label) from None
+        return self._text
+
+    def cell(self, name):
+        """The cell's group, or None where the library has no such cell."""
+        if name in self._cells:
+            return self._cells[name]
+        text = self.text()
         match = re.search(r'\bcell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
         if match is None:
+            self._cells[name] = None
             return None
 
-        # Parsing the whole 72 MB kit Liberty takes half a minute, so the
-        # cell's own block is cut out by matching its braces and parsed alone.
+        # Parsing a whole kit Liberty takes half a minute, so the cell's own
+        # block is cut out by matching its braces and parsed alone.
         depth = 0
         for position in range(match.end() - 1, len(text)):
             if text[position] == "{":
@@ -429,25 +492,154 @@ class Kit:
                 if depth == 0:
                     break
         else:
-            raise BuildError(f"cell {name} is not closed", self.liberty.label)
+            raise BuildError(f"cell {name} is not closed", self.label)
         block = "library (kit) {\n" + text[match.start():position + 1] + "\n}\n"
         try:
-            cell = parse_liberty(block).get_groups("cell")[0]
+            self._cells[name] = parse_liberty(block).get_groups("cell")[0]
         except Exception as error:
-            raise BuildError(f"cannot read cell {name}: {error}", self.liberty.label) from None
+            raise BuildError(f"cannot read cell {name}: {error}", self.label) from None
+        return self._cells[name]
 
+    def header(self):
+        """Units, thresholds and table templates, read from the text ahead of the first cell."""
+        if self._header is not None:
+            return self._header
+        text = self.text()
+        match = re.search(r"\bcell\s*\(", text)
+        head = text if match is None else text[:match.start()] + "\n}\n"
+        try:
+            group = parse_liberty(head)
+        except Exception as error:
+            raise BuildError(f"cannot read Liberty: {error}", self.label) from None
+
+        # units
+        scales = Scales(
+            time=unit_scale(text_of(group, "time_unit"), TIME_SCALES, "time_unit", self.label),
+            capacitance=unit_scale(text_of(group, "capacitive_load_unit"), CAPACITANCE_SCALES,
+                                   "capacitive_load_unit", self.label),
+            voltage=unit_scale(text_of(group, "voltage_unit"), VOLTAGE_SCALES, "voltage_unit", self.label),
+        )
+
+        # thresholds
+        for attribute, (default, wanted) in THRESHOLDS.items():
+            value = default
+            if text_of(group, attribute) is not None:
+                value = number_of(group, attribute, "the library", self.label)
+            if abs(value - wanted) > 1e-9:
+                raise BuildError(f"{attribute} is {value:g}; the datasheet compares figures taken at {wanted:g}",
+                                 self.label)
+
+        # templates
+        templates = {}
+        for kind in ("lu_table_template", "power_lut_template"):
+            for template in group.get_groups(kind):
+                templates[str(template.args[0]).strip('"')] = (text_of(template, "variable_1"),
+                                                               text_of(template, "variable_2"))
+        self._header = (scales, templates)
+        return self._header
+
+    def scales(self):
+        return self.header()[0]
+
+    def lookup(self, group, kind, what):
+        """One table of a timing or internal_power group at the nominal point, in the library's units."""
+        tables = group.get_groups(kind)
+        if len(tables) != 1:
+            raise BuildError(f"{what} has {len(tables)} {kind} tables, not one", self.label)
+        scales, templates = self.header()
+        template = str(tables[0].args[0]).strip('"') if tables[0].args else ""
+        if template not in templates:
+            raise BuildError(f"{what} {kind}: no table template '{template}'", self.label)
+        first, second = templates[template]
+
+        table = specify.table(group, kind, self.label)
+        if first in LOAD_VARIABLES and second in SLEW_VARIABLES:
+            table = timing.Table(timing.Grid(table.grid.loads, table.grid.slews),
+                                 [list(column) for column in zip(*table.values)])
+        elif not (first in SLEW_VARIABLES and second in LOAD_VARIABLES):
+            raise BuildError(f"{what} {kind}: template '{template}' is indexed by {first} and {second}, "
+                             f"not by input slew and load", self.label)
+        try:
+            return table.lookup(NOMINAL_SLEW / scales.time, NOMINAL_LOAD / scales.capacitance)
+        except BuildError as error:
+            raise BuildError(f"{what} {kind}: {error} in the library's units", self.label) from None
+
+
+class Kit:
+    """One kit library's LEF, SPICE netlist and a Liberty file for each etm corner."""
+
+    def __init__(self, name, lef, libraries, spice=None, missing=None):
+        self.name = name
+        self.lef = lef
+        self.spice = spice
+        self.libraries = {}
+        self.missing = dict(missing or {})
+        for corner, file in libraries.items():
+            if file.path.is_file():
+                self.libraries[corner] = KitLiberty(file, name)
+            else:
+                self.missing[corner] = f"{file.label} is not installed"
+        self._macros = None
+
+    @classmethod
+    def find(cls, name, corners=None):
+        corners = corners or timing.corners()
+        found = {}
+        searched = {}
+        for variable, default, folder, files in KIT_PLACES[name]:
+            base = Path(os.environ.get(variable, default)) / folder
+            for kind, relative in files.items():
+                label = f"${variable}/{folder}/{relative}"
+                searched.setdefault(kind, []).append(label)
+                path = base / relative
+                present = any(path.glob(f"{name}__*.lib")) if kind == "lib" else path.is_file()
+                if kind not in found and present:
+                    found[kind] = KitFile(path, label)
+        if "lef" not in found:
+            raise BuildError(f"the kit's {name} lef is not installed (looked for {' and '.join(searched['lef'])})")
+
+        libraries = {}
+        missing = {}
+        folder = found.get("lib")
+        for corner in corners:
+            path = None if folder is None else nearest_liberty(folder.path, name, corner)
+            if folder is None:
+                missing[corner.name] = f"no {name} Liberty is installed (looked in {' and '.join(searched['lib'])})"
+            elif path is None:
+                missing[corner.name] = f"{folder.label} holds no {name} Liberty of process {corner.process}"
+            else:
+                libraries[corner.name] = KitFile(path, f"{folder.label}/{path.name}")
+        return cls(name, found["lef"], libraries, found.get("spice"), missing)
+
+    def macros(self):
+        if self._macros is None:
+            self._macros = read_lef(self.lef.path, self.lef.label)
+        return self._macros
+
+    def function_liberty(self):
+        """The Liberty that the function of a twin is read from: that of the first corner there is."""
+        return next(iter(self.libraries.values()), None)
+
+    def functions(self, name):
+        """{output: function} of a kit cell, or None where its Liberty has no such cell."""
+        liberty = self.function_liberty()
+        cell = None if liberty is None else liberty.cell(name)
+        if cell is None:
+            return None
         functions = {}
         for pin, group in pins_of(cell).items():
             if text_of(group, "direction") == "output":
                 functions[pin] = text_of(group, "function")
                 if functions[pin] is None:
-                    raise BuildError(f"{name} output {pin} has no function", self.liberty.label)
+                    raise BuildError(f"{name} output {pin} has no function", liberty.label)
         return functions
 
 
+# ---- kit twin --------------------------------------------------------------
+
 def twin(cell_spec, functions, kit):
     """(twin, reason): the kit cell of the same function, or None and why there is none."""
-    name = KIT_NAMES.get(cell_spec.name, KIT_PREFIX + cell_spec.name.removeprefix("etm_"))
+    name = f"{kit.name}__" + TWIN_NAMES.get(cell_spec.name, cell_spec.name.removeprefix("etm_"))
     if name not in kit.macros():
         return None, f"{name} is not in the kit's LEF"
     macro = lef_macro(kit.macros(), name, kit.lef.label)
@@ -455,6 +647,8 @@ def twin(cell_spec, functions, kit):
         return None, f"{name} has the pins {', '.join(sorted(macro.pins))}"
 
     if functions:
+        if kit.function_liberty() is None:
+            return None, f"no {kit.name} Liberty is installed, so the function of {name} cannot be checked"
         theirs = kit.functions(name)
         if theirs is None:
             return None, f"{name} is not in the kit's Liberty"
@@ -463,7 +657,7 @@ def twin(cell_spec, functions, kit):
             same = set(theirs) == set(functions) and (truth_table(inputs, sorted(functions.items()))
                                                       == truth_table(inputs, sorted(theirs.items())))
         except ValueError as error:
-            raise BuildError(f"{name}: {error}", kit.liberty.label) from None
+            raise BuildError(f"{name}: {error}", kit.function_liberty().label) from None
         except KeyError:
             same = False
         if not same:
@@ -475,6 +669,112 @@ def twin(cell_spec, functions, kit):
         count = transistors(kit.spice.path, name, kit.spice.label)
     return {"name": name, "width": macro.width, "height": macro.height, "area": macro.area,
             "transistors": count}, None
+
+
+def kit_arcs(library, name, outputs):
+    """{(related, output): rise, fall, energy} of a kit cell at the nominal point, in ns and pJ."""
+    group = library.cell(name)
+    scales = library.scales()
+    where = library.label
+    pins = pins_of(group)
+    tables = {}
+
+    def related_pins(entry, output, kind):
+        related = (text_of(entry, "related_pin") or "").split()
+        if not related:
+            raise BuildError(f"{name} pin {output} has a {kind} group with no related_pin", where)
+        return related, f"{name} {' '.join(related)} to {output}"
+
+    def entries(related, output):
+        return [tables.setdefault((pin, output), {"rise": [], "fall": [], "rise_power": [], "fall_power": []})
+                for pin in related]
+
+    # timing and internal_power groups, every one of each arc
+    for output in outputs:
+        if output not in pins:
+            raise BuildError(f"{name} has no pin '{output}'", where)
+        for arc in pins[output].get_groups("timing"):
+            related, what = related_pins(arc, output, "timing")
+            kind = text_of(arc, "timing_type") or "combinational"
+            if kind != "combinational":
+                raise BuildError(f"{what}: timing_type {kind} is not read by the datasheet", where)
+            rise, fall = library.lookup(arc, "cell_rise", what), library.lookup(arc, "cell_fall", what)
+            for entry in entries(related, output):
+                entry["rise"].append(rise)
+                entry["fall"].append(fall)
+        for power in pins[output].get_groups("internal_power"):
+            related, what = related_pins(power, output, "internal_power")
+            rise, fall = library.lookup(power, "rise_power", what), library.lookup(power, "fall_power", what)
+            for entry in entries(related, output):
+                entry["rise_power"].append(rise)
+                entry["fall_power"].append(fall)
+
+    # An arc given for each sense or side-input state takes the greatest
+    # value of each table, as the etm tables hold the slowest side state.
+    arcs = {}
+    for (related, output), entry in tables.items():
+        if not entry["rise"]:
+            continue
+        if not entry["rise_power"]:
+            raise BuildError(f"{name} {related} to {output} has no internal_power group", where)
+        arcs[related, output] = {
+            "rise":   max(entry["rise"]) * scales.time,
+            "fall":   max(entry["fall"]) * scales.time,
+            "energy": (max(entry["rise_power"]) + max(entry["fall_power"])) * scales.energy,
+        }
+    return arcs
+
+
+def same_conditions(first, second):
+    return (first.process == second.process and abs(first.vdd - second.vdd) < 1e-9
+            and abs(first.temp - second.temp) < 1e-9)
+
+
+def kit_comparison(twins, libraries, arcs):
+    """Kit figures of each twin at each etm corner, with the files they come from."""
+    outputs = sorted({pin for _, pin in arcs})
+    files = [{"library": "etm", "corner": library.corner.name, "label": library.where,
+              "conditions": library.corner} for library in libraries]
+    figures = {}
+    notes = []
+    for entry in twins:
+        kit, kit_cell = entry["kit"], entry["twin"]
+        if kit_cell is None:
+            continue
+        for library in libraries:
+            corner = library.corner
+            liberty = kit.libraries.get(corner.name)
+            if liberty is None:
+                reason = kit.missing.get(corner.name, f"no {kit.name} Liberty is given at {corner.name}")
+                files.append({"library": kit.name, "corner": corner.name, "label": "not available",
+                              "conditions": None})
+                notes.append(f"The {kit.name} twin has no figures at {corner.name}, because {reason}.")
+                figures[kit.name, corner.name] = None
+                continue
+
+            files.append({"library": kit.name, "corner": corner.name, "label": liberty.label,
+                          "conditions": liberty.conditions})
+            if liberty.conditions is None:
+                raise BuildError(f"cannot tell the corner of {liberty.name} from its name", liberty.label)
+            if not same_conditions(liberty.conditions, corner):
+                theirs = liberty.conditions
+                notes.append(f"No {kit.name} Liberty is at the {corner.name} corner itself, so {liberty.name}, the "
+                             f"nearest of process {corner.process} in supply and then in temperature, is used. "
+                             f"Its figures are at {theirs.vdd:.2f} V and {theirs.temp:g} °C, not at the corner's "
+                             f"{corner.vdd:.2f} V and {corner.temp:g} °C.")
+            if liberty.cell(kit_cell["name"]) is None:
+                notes.append(f"The {kit.name} twin has no figures at {corner.name}, because {kit_cell['name']} "
+                             f"is not in {liberty.name}.")
+                figures[kit.name, corner.name] = None
+                continue
+
+            found = kit_arcs(liberty, kit_cell["name"], outputs)
+            for related, pin in arcs:
+                if (related, pin) not in found:
+                    raise BuildError(f"{kit_cell['name']} has no timing group from {related} to {pin}",
+                                     liberty.label)
+            figures[kit.name, corner.name] = {"file": liberty.name, "arcs": found}
+    return {"files": files, "figures": figures, "notes": notes}
 
 
 # ---- restore proof ---------------------------------------------------------
@@ -567,7 +867,7 @@ class Sources:
     gds:    Path = ROOT / "build" / "gds"
     config: Path = ROOT / "signoff" / "etchmargin.toml"
     values: Path = ROOT / "build" / "signoff" / "etchmargin" / "spec" / "values.csv"
-    kit:    Kit | None = None
+    kits:   list | None = None
     read:   list | None = field(default=None, init=False, repr=False)
 
     def libraries(self):
@@ -576,9 +876,9 @@ class Sources:
         return self.read
 
     def kit_views(self):
-        if self.kit is None:
-            self.kit = Kit.find()
-        return self.kit
+        if self.kits is None:
+            self.kits = [Kit.find(name) for name in KITS]
+        return self.kits
 
     def spec(self, cell):
         path = self.cells / cell / "spec.toml"
@@ -622,11 +922,17 @@ def figures(cell, sources):
     if functions and not arcs:
         raise BuildError(f"{cell} has outputs and no timing arcs", tt.where)
 
-    # size and kit twin
+    # size and kit twins
     lef_path = sources.lef / f"{cell}.lef"
     cdl_path = sources.cdl / f"{cell}.cdl"
     macro = lef_macro(read_lef(lef_path), cell, shown(lef_path))
-    kit_cell, no_twin = twin(cell_spec, functions, sources.kit_views())
+    twins = []
+    for kit in sources.kit_views():
+        kit_cell, reason = twin(cell_spec, functions, kit)
+        twins.append({"kit": kit, "twin": kit_cell, "reason": reason})
+    comparison = None
+    if arcs and any(entry["twin"] for entry in twins):
+        comparison = kit_comparison(twins, libraries, arcs)
 
     # reference load
     reference = pins_of(tt.cell(specify.REFERENCE_CELL)).get(specify.REFERENCE_PIN)
@@ -649,8 +955,8 @@ def figures(cell, sources):
         "lef":         shown(lef_path),
         "cdl":         shown(cdl_path),
         "transistors": transistors(cdl_path, cell),
-        "twin":        kit_cell,
-        "no_twin":     no_twin,
+        "twins":       twins,
+        "comparison":  comparison,
         "fanout":      NOMINAL_LOAD / reference_cap,
         "restore":     restore_rows(cell, sources.values, sources.config),
     }
@@ -679,16 +985,16 @@ def tables(found):
         rows.append([pin.name, pin.direction, pin.use, *("" if value is None else figure(value) for value in values)])
     made["pins"] = aligned(["Pin", "Direction", "Use", *(f"Capacitance {corner} (pF)" for corner in corners)], rows)
 
-    size, kit = found["size"], found["twin"]
-    header = ["", cell] + ([kit["name"]] if kit else [])
-    rows = [
-        ["Width (µm)", microns(size.width)] + ([microns(kit["width"])] if kit else []),
-        ["Height (µm)", microns(size.height)] + ([microns(kit["height"])] if kit else []),
-        ["Area (µm²)", area(size.area)] + ([area(kit["area"])] if kit else []),
-        ["Transistors", str(found["transistors"])] + (
-            [str(kit["transistors"]) if kit["transistors"] is not None else "not available"] if kit else []),
-    ]
-    made["size"] = aligned(header, rows)
+    size = found["size"]
+    twins = [entry["twin"] for entry in found["twins"] if entry["twin"]]
+    made["size"] = aligned(["", cell, *(twin_cell["name"] for twin_cell in twins)], [
+        ["Width (µm)", microns(size.width), *(microns(twin_cell["width"]) for twin_cell in twins)],
+        ["Height (µm)", microns(size.height), *(microns(twin_cell["height"]) for twin_cell in twins)],
+        ["Area (µm²)", area(size.area), *(area(twin_cell["area"]) for twin_cell in twins)],
+        ["Transistors", str(found["transistors"]),
+         *("not available" if twin_cell["transistors"] is None else str(twin_cell["transistors"])
+           for twin_cell in twins)],
+    ])
 
     rows = []
     for (related, pin), values in found["arcs"].items():
@@ -698,6 +1004,36 @@ def tables(found):
                          figure(arc["energy"])])
     made["arcs"] = aligned(["Arc", "Sense", "Corner", "Rise delay (ns)", "Fall delay (ns)", "Rise transition (ns)",
                             "Fall transition (ns)", "Internal energy (pJ)"], rows)
+
+    comparison = found["comparison"]
+    if comparison:
+        rows = []
+        for item in comparison["files"]:
+            conditions = item["conditions"]
+            rows.append([item["library"], item["corner"], item["label"],
+                         *(["", "", ""] if conditions is None else
+                           [conditions.process, f"{conditions.vdd:.2f}", f"{conditions.temp:g}"])])
+        made["kit_files"] = aligned(["Library", "Corner", "Liberty", "Process", "Supply (V)", "Temperature (°C)"],
+                                    rows)
+
+        rows = []
+        for (related, pin), values in found["arcs"].items():
+            for corner, library, arc in zip(corners, found["libraries"], values):
+                rows.append([f"{related} to {pin}", corner, cell, figure(arc["rise"]), figure(arc["fall"]),
+                             figure(arc["energy"]), Path(library).name])
+                for entry in found["twins"]:
+                    if not entry["twin"]:
+                        continue
+                    kit_figures = comparison["figures"][entry["kit"].name, corner]
+                    if kit_figures is None:
+                        rows.append([f"{related} to {pin}", corner, entry["twin"]["name"], *["not available"] * 3,
+                                     "none"])
+                        continue
+                    kit_arc = kit_figures["arcs"][related, pin]
+                    rows.append([f"{related} to {pin}", corner, entry["twin"]["name"], figure(kit_arc["rise"]),
+                                 figure(kit_arc["fall"]), figure(kit_arc["energy"]), kit_figures["file"]])
+        made["comparison"] = aligned(["Arc", "Corner", "Cell", "Rise delay (ns)", "Fall delay (ns)",
+                                      "Internal energy (pJ)", "Liberty"], rows)
 
     made["leakage"] = aligned(["Corner", "Mean (nW)", "Worst state", "Worst (nW)"],
                               [[corner, figure(item["mean"]), item["state"], figure(item["worst"])]
@@ -726,7 +1062,6 @@ def page(cell, sources=None):
         load       = NOMINAL_LOAD,
         reference  = specify.REFERENCE_CELL,
         thresholds = {name: round(100 * value) for name, value in thresholds.items()},
-        kit        = sources.kit_views(),
         values     = shown(sources.values),
         config     = shown(sources.config),
         gds        = shown(sources.gds / f"{cell}.gds"),
@@ -862,9 +1197,10 @@ def main(arguments):
             written = []
             for cell in cells:
                 written += write(cell, sources)
-            if sources.kit is not None and sources.kit.spice is None:
-                print("note: the kit's sky130_fd_sc_hs SPICE netlist is not installed, "
-                      "so the pages give no hs transistor count", file=sys.stderr)
+            for kit in sources.kits or []:
+                if kit.spice is None:
+                    print(f"note: the kit's {kit.name} SPICE netlist is not installed, "
+                          f"so the pages give no {kit.name} transistor count", file=sys.stderr)
     except BuildError as error:
         print(error, file=sys.stderr)
         return 1

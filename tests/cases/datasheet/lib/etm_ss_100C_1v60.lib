@@ -1,6 +1,7 @@
 /* etm_ss_100C_1v60: synthetic ss library of the datasheet tests */
 library ("etm_ss_100C_1v60") {
     time_unit : "1ns";
+    voltage_unit : "1V";
     leakage_power_unit : "1nW";
     capacitive_load_unit (1, "pf");
 

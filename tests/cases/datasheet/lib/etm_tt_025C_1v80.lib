@@ -1,6 +1,7 @@
 /* etm_tt_025C_1v80: synthetic tt library of the datasheet tests */
 library ("etm_tt_025C_1v80") {
     time_unit : "1ns";
+    voltage_unit : "1V";
     leakage_power_unit : "1nW";
     capacitive_load_unit (1, "pf");
 

@@ -38,18 +38,20 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 ## 3. Size
 
-The cell is placed beside the kit's sky130_fd_sc_hs cell of the same function.
+The cell is placed beside the kit's sky130_fd_sc_hd and sky130_fd_sc_hs cells of the same function.
 
-|             | etm_inv_1 | sky130_fd_sc_hs__inv_1 |
-|-------------|-----------|------------------------|
-| Width (µm)  | 1.440     | 1.440                  |
-| Height (µm) | 3.330     | 3.330                  |
-| Area (µm²)  | 4.7952    | 4.7952                 |
-| Transistors | 2         | not available          |
+|             | etm_inv_1 | sky130_fd_sc_hd__inv_1 | sky130_fd_sc_hs__inv_1 |
+|-------------|-----------|------------------------|------------------------|
+| Width (µm)  | 1.440     | 1.380                  | 1.440                  |
+| Height (µm) | 3.330     | 2.720                  | 3.330                  |
+| Area (µm²)  | 4.7952    | 3.7536                 | 4.7952                 |
+| Transistors | 2         | 2                      | not available          |
 
 Source: LEF lef/etm_inv_1.lef, made by python -m etchmargin abstract, and netlist cdl/etm_inv_1.cdl, made by python -m etchmargin netlist.
-The kit figures are from the LEF $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef, with the function checked in the Liberty $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib.
-The kit's sky130_fd_sc_hs SPICE netlist is not installed, so the kit transistor count is not available.
+The sky130_fd_sc_hd figures are from the LEF $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef, with the function checked in the Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib.
+The sky130_fd_sc_hd transistor count is from the SPICE netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice.
+The sky130_fd_sc_hs figures are from the LEF $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef, with the function checked in the Liberty $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib.
+The kit's sky130_fd_sc_hs SPICE netlist is not installed, so the sky130_fd_sc_hs transistor count is not available.
 
 ## 4. Timing and energy
 
@@ -61,6 +63,38 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 | A to Y | negative unate | ss     | 0.1056          | 0.1330          | 0.08956              | 0.1061               | 0.004702             |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
+
+### 4.1 Beside the kit twins
+
+The arcs are placed beside those of the kit twins of section 3 at the same input slew and load. Each kit figure is interpolated bilinearly in the kit's own Liberty tables, on their own index grids. The slew, load, delays and energies are converted from the library's time_unit, capacitive_load_unit and voltage_unit (energy is in capacitive_load_unit times voltage_unit squared). Every kit Liberty read measures delays and slews at the same thresholds as the etm Liberty. Where the kit gives an arc in more than one timing or internal_power group (one for each sense or side-input state), the greatest value of each table is taken, as the etm tables hold the slowest side state.
+
+Only the sum of the rise_power and fall_power entries is compared, because the etm tables take the load's C VDD² off the rising edge alone and a kit may split it between the edges. Internal power that the kit gives on input pins is left out, as the etm Liberty has none.
+
+Note that the kit figures come from the kit's own Liberty, which the kit characterised on its own netlists, while the etm figures are characterised on the netlist that signoff extract writes. The two sets of figures are not made the same way.
+
+The Liberty files behind the figures are listed below with the conditions each is named for.
+
+| Library         | Corner | Liberty                                                                          | Process | Supply (V) | Temperature (°C) |
+|-----------------|--------|----------------------------------------------------------------------------------|---------|------------|------------------|
+| etm             | tt     | lib/etm_tt_025C_1v80.lib                                                         | tt      | 1.80       | 25               |
+| etm             | ss     | lib/etm_ss_100C_1v60.lib                                                         | ss      | 1.60       | 100              |
+| sky130_fd_sc_hd | tt     | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | tt      | 1.80       | 25               |
+| sky130_fd_sc_hd | ss     | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib | ss      | 1.60       | 100              |
+| sky130_fd_sc_hs | tt     | $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib              | tt      | 1.80       | 25               |
+| sky130_fd_sc_hs | ss     | not available                                                                    |         |            |                  |
+
+The sky130_fd_sc_hs twin has no figures at ss, because $FLOW_HOME/platforms/sky130hs/lib holds no sky130_fd_sc_hs Liberty of process ss.
+
+The figures are given below. Each row names the Liberty file it is read from.
+
+| Arc    | Corner | Cell                   | Rise delay (ns) | Fall delay (ns) | Internal energy (pJ) | Liberty                           |
+|--------|--------|------------------------|-----------------|-----------------|----------------------|-----------------------------------|
+| A to Y | tt     | etm_inv_1              | 0.08932         | 0.09106         | 0.005473             | etm_tt_025C_1v80.lib              |
+| A to Y | tt     | sky130_fd_sc_hd__inv_1 | 0.1021          | 0.07219         | 0.005415             | sky130_fd_sc_hd__tt_025C_1v80.lib |
+| A to Y | tt     | sky130_fd_sc_hs__inv_1 | 0.07991         | 0.05747         | 0.01348              | sky130_fd_sc_hs__tt_025C_1v80.lib |
+| A to Y | ss     | etm_inv_1              | 0.1056          | 0.1330          | 0.004702             | etm_ss_100C_1v60.lib              |
+| A to Y | ss     | sky130_fd_sc_hd__inv_1 | 0.1360          | 0.1146          | 0.005002             | sky130_fd_sc_hd__ss_100C_1v60.lib |
+| A to Y | ss     | sky130_fd_sc_hs__inv_1 | not available   | not available   | not available        | none                              |
 
 ## 5. Leakage
 

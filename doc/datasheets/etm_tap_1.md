@@ -21,18 +21,20 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 ## 3. Size
 
-The cell is placed beside the kit's sky130_fd_sc_hs cell of the same function.
+The cell is placed beside the kit's sky130_fd_sc_hd and sky130_fd_sc_hs cells of the same function.
 
-|             | etm_tap_1 | sky130_fd_sc_hs__tapvpwrvgnd_1 |
-|-------------|-----------|--------------------------------|
-| Width (µm)  | 0.480     | 0.480                          |
-| Height (µm) | 3.330     | 3.330                          |
-| Area (µm²)  | 1.5984    | 1.5984                         |
-| Transistors | 0         | not available                  |
+|             | etm_tap_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | sky130_fd_sc_hs__tapvpwrvgnd_1 |
+|-------------|-----------|--------------------------------|--------------------------------|
+| Width (µm)  | 0.480     | 0.460                          | 0.480                          |
+| Height (µm) | 3.330     | 2.720                          | 3.330                          |
+| Area (µm²)  | 1.5984    | 1.2512                         | 1.5984                         |
+| Transistors | 0         | 0                              | not available                  |
 
 Source: LEF lef/etm_tap_1.lef, made by python -m etchmargin abstract, and netlist cdl/etm_tap_1.cdl, made by python -m etchmargin netlist.
-The kit figures are from the LEF $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef, with the function checked in the Liberty $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib.
-The kit's sky130_fd_sc_hs SPICE netlist is not installed, so the kit transistor count is not available.
+The sky130_fd_sc_hd figures are from the LEF $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef.
+The sky130_fd_sc_hd transistor count is from the SPICE netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice.
+The sky130_fd_sc_hs figures are from the LEF $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef.
+The kit's sky130_fd_sc_hs SPICE netlist is not installed, so the sky130_fd_sc_hs transistor count is not available.
 
 ## 4. Timing and energy
 

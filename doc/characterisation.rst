@@ -104,7 +104,9 @@ longer settling windows, 0.59 s with the present windows and
 the 2 ps step, and 0.20 s with the present step rule.
 
 The arc decks use the gear integration method with a transient tolerance
-(trtol) of 1 and a current tolerance (abstol) of 1 nA. At the default of
+(trtol) of 1 and a current tolerance (abstol) of 1 nA, and solve with KLU,
+which ran an arc of etm_ha_1 in 23 s instead of 31 s with the same results
+to the digits printed. At the default of
 1 pA the RC-extracted CPL cells stopped with a time step too small just
 after an input edge at the slowest slew. The operating points of the
 leakage decks keep the default tolerance.

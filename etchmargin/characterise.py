@@ -115,7 +115,7 @@ def arc_deck(cell, arc, corner, netlist, pins, points):
     # edge with the default current tolerance of 1 pA, so arcs run at 1 nA.
     lines = header(f"{cell} {arc.related} to {arc.pin} at {corner.name}", corner, netlist)
     lines += [
-        ".option method=gear trtol=1 abstol=1e-9",
+        ".option method=gear trtol=1 abstol=1e-9 klu",
         ".param ramp=1n load=1f first=1n second=3n",
         f"v{related} {related} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} "
         f"{{second+ramp}} 0)",

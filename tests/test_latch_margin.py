@@ -34,7 +34,7 @@ def test_parse_worst_error_and_delay():
     lines = []
     for scale in margin.SCALES:
         lines += [f"LATCH {scale} 1.79 0.05", f"DELAY {scale} 1e-10 3e-10"]
-    found, delays = margin.parse("\n".join(lines), EXPECTED, 1.8, "site")
+    found, delays = margin.parse("\n".join(lines), EXPECTED, 2, 1.8, "site")
     assert found[1.0] == pytest.approx(0.05 / 1.8)
     assert delays[1.0] == pytest.approx(3e-10)
 
@@ -43,7 +43,7 @@ def test_delay_never_measured_is_infinite():
     lines = []
     for scale in margin.SCALES:
         lines += [f"LATCH {scale} 0.0 1.8", f"DELAY {scale}"]
-    _, delays = margin.parse("\n".join(lines), EXPECTED, 1.8, "site")
+    _, delays = margin.parse("\n".join(lines), EXPECTED, 2, 1.8, "site")
     assert delays[1.0] == float("inf")
 
 
@@ -54,4 +54,4 @@ def test_delay_never_measured_is_infinite():
 ])
 def test_garbled_output_fails(text, words):
     with pytest.raises(SystemExit, match=words):
-        margin.parse(text, EXPECTED, 1.8, "site")
+        margin.parse(text, EXPECTED, 2, 1.8, "site")

@@ -100,6 +100,11 @@ built GDS and compares them with this table.
 ==========  ====  ===========  ========
 cell        pin   track (µm)   landings
 ==========  ====  ===========  ========
+etm_fa_1    A     0.24         4
+etm_fa_1    B     5.52         4
+etm_fa_1    CIN   18.00        4
+etm_fa_1    COUT  11.28        6
+etm_fa_1    SUM   16.08        6
 etm_ha_1    A     0.24         4
 etm_ha_1    B     10.32        4
 etm_ha_1    COUT  8.40         3

@@ -182,6 +182,44 @@ def right_input(layout, name):
     return snap(licon_x1 - CUT), pin_x0
 
 
+# ---- latch ------------------------------------------------------------------
+
+def latch(layout, drain_q, device="MPL0"):
+    """Cross-coupled PMOS pair q |p| VPWR |q| p against the top of the PMOS band.
+
+    The left drain is at drain_q. Its riser drops to the gate-contact level,
+    the contact of the first gate drops to the NMOS level and the right drain
+    runs from the NMOS level up. Returns the two contacts, the right drain
+    and the diffusion's end.
+    """
+    band = layout.band("pfet_01v8", layout.device(device).w, top=True)
+    length = layout.device(device).l
+    pitch = snap(CUT_TO_GATE + CUT + CUT_TO_GATE)
+    strap_n = layout.nmos.strap()
+
+    gate_1 = snap(drain_q + CUT + CUT_TO_GATE)
+    licon_1 = snap(drain_q + CUT + LI_SPACE)
+    pad_1 = layout.pad(licon_1)
+    gate_2 = snap(max(gate_1 + length + pitch, pad_1[1] + POLY_SPACE))
+    licon_2 = snap(max(gate_2, pad_1[1] + POLY_SPACE) + PAD_SIDE)
+    layout.pad(licon_2)
+    drain_p = snap(max(gate_2 + length + CUT_TO_GATE, licon_2 + CUT + LI_SPACE))
+    source = snap(gate_1 + length + CUT_TO_GATE)
+    end = snap(drain_p + CUT + CUT_IN_DIFF)
+    layout.diffusion(band, snap(drain_q - CUT_IN_DIFF), end)
+    strap = band.strap()
+    for x in (drain_q, source, drain_p):
+        layout.terminal(band, x)
+    layout.to_power(source, strap[1])
+    for x in (gate_1, gate_2):
+        layout.gate(x, PAD_Y[0], snap(band.y1 + ENDCAP), length)
+
+    layout.li(drain_q, PAD_Y[0], drain_q + CUT, strap[1])
+    layout.li(licon_1, strap_n[0], licon_1 + CUT, PAD_Y[1])
+    layout.li(drain_p, strap_n[0], drain_p + CUT, strap[1])
+    return dict(licon_1=licon_1, licon_2=licon_2, drain_p=drain_p, end=end)
+
+
 # ---- exclusive-or core ------------------------------------------------------
 
 def core(layout, output, wide=False):
@@ -191,7 +229,6 @@ def core(layout, output, wide=False):
     poly can run on right under the output column.
     """
     nmos, pmos = layout.nmos, layout.pmos
-    latch = layout.band("pfet_01v8", layout.device("MPL0").w, top=True)
     length = layout.device("MNA0").l
     pitch = snap(CUT_TO_GATE + CUT + CUT_TO_GATE)
 
@@ -259,32 +296,13 @@ def core(layout, output, wide=False):
         layout.li(x, strap_n[0], x + CUT, PAD_Y[1])
     layout.wire("G", drain_an, licon_an, pass_an)
 
-    # latch: x_q |x_p| VPWR |x_q| x_p, against the top of the PMOS band,
-    # with the x_p drop of its first gate clear of the last pass terminal
+    # latch: x_q |x_p| VPWR |x_q| x_p, with the x_p drop of its first gate
+    # clear of the last pass terminal
     drain_q = snap(max(pass_xq + CUT + LI_SPACE, pass_at,
                        gate_bt2 + length + POLY_SPACE - CUT - CUT_TO_GATE))
-    gate_l1 = snap(drain_q + CUT + CUT_TO_GATE)
-    licon_l1 = snap(drain_q + CUT + LI_SPACE)
-    pad_l1 = layout.pad(licon_l1)
-    gate_l2 = snap(max(gate_l1 + length + pitch, pad_l1[1] + POLY_SPACE))
-    licon_l2 = snap(max(gate_l2, pad_l1[1] + POLY_SPACE) + PAD_SIDE)
-    layout.pad(licon_l2)
-    drain_p = snap(max(gate_l2 + length + CUT_TO_GATE, licon_l2 + CUT + LI_SPACE))
-    source_l = snap(gate_l1 + length + CUT_TO_GATE)
-    end_latch = snap(drain_p + CUT + CUT_IN_DIFF)
-    layout.diffusion(latch, snap(drain_q - CUT_IN_DIFF), end_latch)
-    strap_l = latch.strap()
-    for x in (drain_q, source_l, drain_p):
-        layout.terminal(latch, x)
-    layout.to_power(source_l, strap_l[1])
-    for x in (gate_l1, gate_l2):
-        layout.gate(x, PAD_Y[0], snap(latch.y1 + ENDCAP), length)
-
-    # x_q drops to the gate-contact level, x_p to the NMOS level
-    layout.li(drain_q, PAD_Y[0], drain_q + CUT, strap_l[1])
-    layout.li(licon_l1, strap_n[0], licon_l1 + CUT, PAD_Y[1])
-    layout.li(drain_p, strap_n[0], drain_p + CUT, strap_l[1])
-    layout.wire("N", pass_xp, licon_l1, drain_p)
+    pair = latch(layout, drain_q)
+    licon_l2, drain_p, end_latch = pair["licon_2"], pair["drain_p"], pair["end"]
+    layout.wire("N", pass_xp, pair["licon_1"], drain_p)
 
     # output stage: b_t |b_n| src |x_q| X
     first = snap(max(end_latch + DIFF_SPACE, drain_p + CUT + LI_SPACE - CUT_IN_DIFF))

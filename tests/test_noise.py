@@ -348,7 +348,9 @@ def test_inverter_margins_match_ngspice_derivative(tmp_path, capsys):
 
 def test_dc_deck_instances():
     found = {instance.prefix: instance for instance in noise.deck_instances(DC_DECK)}
-    assert sorted(found) == ["ha", "xor2"]
+    assert sorted(found) == ["fa", "ha", "xor2"]
+    assert found["fa"].cell.name == "etm_fa_1"
+    assert found["fa"].nodes["CIN"] == "c"
     assert found["ha"].cell.name == "etm_ha_1"
     assert found["ha"].nodes["SUM"] == "ha_sum"
     assert found["xor2"].nodes["A"] == "a"

@@ -8,6 +8,7 @@ Restore proof: static current and transfer curves of the CPL cells
 * Every cell has its own supply source, so that its current is read alone.
 Vxor2  vdd_xor2  0  {vdd}
 Vha    vdd_ha    0  {vdd}
+Vfa    vdd_fa    0  {vdd}
 
 Va     a  0  0
 Vb     b  0  0
@@ -21,6 +22,7 @@ Vc     c  0  0
 * a, b and c for the inputs.
 Xxor2  a b 0 0 vdd_xor2 vdd_xor2 xor2_x          etm_xor2_1
 Xha    a b 0 0 vdd_ha vdd_ha ha_cout ha_sum      etm_ha_1
+Xfa    a b c 0 0 vdd_fa vdd_fa fa_cout fa_sum    etm_fa_1
 
 .csparam supply = {vdd}
 .csparam step   = 5m
@@ -28,7 +30,7 @@ Xha    a b 0 0 vdd_ha vdd_ha ha_cout ha_sum      etm_ha_1
 * ---- runs -------------------------------------------------------------------
 
 .control
-set outputs = ( v(xor2_x) v(ha_cout) v(ha_sum) )
+set outputs = ( v(xor2_x) v(ha_cout) v(ha_sum) v(fa_cout) v(fa_sum) )
 set wr_singlescale
 set wr_vecnames
 
@@ -36,6 +38,7 @@ set wr_vecnames
 setplot const
 let xor2_static = 0
 let ha_static   = 0
+let fa_static   = 0
 foreach level_a 0 1
   foreach level_b 0 1
     foreach level_c 0 1
@@ -53,6 +56,10 @@ foreach level_a 0 1
       let current = abs(i(vha))
       if current > const.ha_static
         let const.ha_static = current
+      end
+      let current = abs(i(vfa))
+      if current > const.fa_static
+        let const.fa_static = current
       end
       destroy
     end
@@ -95,8 +102,10 @@ end
 setplot const
 let xor2_static_per_device = xor2_static / 16
 let ha_static_per_device   = ha_static / 20
+let fa_static_per_device   = fa_static / 34
 print xor2_static_per_device
 print ha_static_per_device
+print fa_static_per_device
 .endc
 
 .end

@@ -65,6 +65,12 @@ Cha_cout ha_cout  0  {load}
 Bha_sum  ha_sum_error   0  V = v(strobe) * abs(v(ha_sum) / {vdd} - (v(la) != v(lb)))
 Bha_cout ha_cout_error  0  V = v(strobe) * abs(v(ha_cout) / {vdd} - (v(la) && v(lb)))
 
+Xfa      a b c 0 0 vdd vdd fa_cout fa_sum  etm_fa_1
+Cfa_sum  fa_sum   0  {load}
+Cfa_cout fa_cout  0  {load}
+Bfa_sum  fa_sum_error   0  V = v(strobe) * abs(v(fa_sum) / {vdd} - ((v(la) != v(lb)) != v(lc)))
+Bfa_cout fa_cout_error  0  V = v(strobe) * abs(v(fa_cout) / {vdd} - ((v(la) && v(lb)) || (v(la) && v(lc)) || (v(lb) && v(lc))))
+
 * ---- figures ----------------------------------------------------------------
 
 .tran 2p {25*window} 0 20p
@@ -72,5 +78,7 @@ Bha_cout ha_cout_error  0  V = v(strobe) * abs(v(ha_cout) / {vdd} - (v(la) && v(
 .meas tran xor2_x_settle_error   max v(xor2_x_error)
 .meas tran ha_sum_settle_error   max v(ha_sum_error)
 .meas tran ha_cout_settle_error  max v(ha_cout_error)
+.meas tran fa_sum_settle_error   max v(fa_sum_error)
+.meas tran fa_cout_settle_error  max v(fa_cout_error)
 
 .end

@@ -1,0 +1,141 @@
+.. ---------------------------------------------------------------------------
+.. etm_fa_1.rst: CPL full adder
+.. ---------------------------------------------------------------------------
+
+==========================
+etm_fa_1: CPL full adder
+==========================
+
+1 Design
+========
+
+etm_fa_1 gives SUM = A ^ B ^ CIN and COUT = maj(A, B, CIN) in
+complementary pass-transistor logic. Each input drives only the gates of
+its first buffer inverter, which gives the complement rail (a_n, b_n, c_n),
+and a second inverter gives the true rail (a_t, b_t, c_t). Three pass pairs
+of four NMOS each follow, and each pair is restored to the rails by its own
+cross-coupled PMOS latch before anything reads it.
+
+=============  ==========================  =====================  ===============
+pair           function                    gated by               sources
+=============  ==========================  =====================  ===============
+x_p, x_q       A ^ B and its complement    b_t, b_n               a_t, a_n
+s_p, s_q       A ^ B ^ CIN and complement  c_t, c_n               x_p, x_q
+k_p, k_q       (A ^ B) ? CIN : B, and      x_p, x_q               c_t, b_t and
+               its complement                                     c_n, b_n
+=============  ==========================  =====================  ===============
+
+SUM is the output inverter on s_q and COUT the output inverter on k_q. The
+restored x_p and x_q drive the gates of the carry multiplexer and the
+sources of the second level, so every internal node that drives a pass gate
+is restored, and no output inverter is driven from an unrestored node.
+
+Three choices come from a pre-layout study of a CPL full adder on the same
+models. The second level is gated by the full-swing CIN rails with the
+restored A ^ B pair on its sources, which was about 7% faster than gating it
+with A ^ B, because A to SUM then does not wait for the first latch. The
+carry multiplexer passes B, not A, where A ^ B is 0 (the two are equal
+there), which removed a glitch on COUT and saved about 5% of the energy.
+Pass and latch devices are at the minimum width of 0.42 µm, because wider
+ones added gate energy and no speed.
+
+The devices are listed below by group. Every length is 0.15 µm, every NMOS
+is 0.42 µm wide, every inverter PMOS 1.12 µm and every latch PMOS 0.42 µm.
+
+=====================  ==========================================  =======
+group                  devices                                     count
+=====================  ==========================================  =======
+input buffers          MNA0 to MPC1, six inverters                 12
+first pair and latch   MNX0 to MNX3, MPX0, MPX1                    6
+second pair and latch  MNS0 to MNS3, MPS0, MPS1                    6
+carry pair and latch   MNK0 to MNK3, MPK0, MPK1                    6
+output inverters       MNO0, MPO0 (SUM), MNO1, MPO1 (COUT)         4
+=====================  ==========================================  =======
+
+2 Sizing
+========
+
+The restore is a ratioed fight, so the pass path must flip each latch at
+every corner with margin. ``python benches/cells/latch_margin.py etm_fa_1``
+widens all six latch PMOS by a factor and drives A, B and CIN through every
+single-input transition of every input state (20 ps edges, 5 ns apart, the
+output loaded by 8 fF) at tt, sf and fs (1.80 V, 25 C) and ss (1.60 V,
+100 C) on the schematic. The tables give the worst distance of the output
+from its rail before the next edge, as a share of VDD, and the worst delay
+from the input at VDD/2 to the output at VDD/2 over the transitions that
+switch it.
+
+SUM:
+
+======  ===========  ===========  ===========  ============  ============  ============  ============
+corner  x1           x2           x4           x8            x16           x24           x32
+======  ===========  ===========  ===========  ============  ============  ============  ============
+tt      0.000 240ps  0.000 279ps  0.000 378ps  0.000 610ps   0.000 1263ps  0.000 2160ps  0.000 3276ps
+ss      0.000 411ps  0.000 494ps  0.000 754ps  0.000 1627ps  0.757 5032ps  1.000 none    1.000 none
+sf      0.000 215ps  0.000 256ps  0.000 334ps  0.000 505ps   0.000 884ps   0.000 1285ps  0.000 1708ps
+fs      0.000 287ps  0.000 347ps  0.000 546ps  0.000 1375ps  0.997 none    1.000 none    1.000 none
+======  ===========  ===========  ===========  ============  ============  ============  ============
+
+COUT:
+
+======  ===========  ===========  ===========  ============  ============  =============  =============
+corner  x1           x2           x4           x8            x16           x24            x32
+======  ===========  ===========  ===========  ============  ============  =============  =============
+tt      0.000 264ps  0.000 282ps  0.000 360ps  0.000 574ps   0.000 1208ps  0.000 2112ps   0.000 3304ps
+ss      0.000 438ps  0.000 477ps  0.000 692ps  0.000 1405ps  0.000 4201ps  1.000 late     1.000 late
+sf      0.000 252ps  0.000 257ps  0.000 316ps  0.000 450ps   0.000 771ps   0.000 1143ps   0.000 1558ps
+fs      0.000 290ps  0.000 328ps  0.000 490ps  0.000 1103ps  0.000 4500ps  1.000 late     1.000 none
+======  ===========  ===========  ===========  ============  ============  =============  =============
+
+"late" marks a crossing found only in a later window, after the output had
+failed its own. SUM settles with the latches eight times wider than drawn
+at every corner and fails first at sixteen times, at ss and fs, where two
+latched levels stand in series. COUT settles up to sixteen times and fails
+at twenty-four times, at ss and fs. The drawn latches are therefore at
+least eight times narrower than latches that lose the fight on the
+schematic. Mismatch and extraction are left to the restore proof.
+
+3 Layout
+========
+
+The cell is 38 sites wide (18.24 µm), well inside the 28.5 µm that a
+tapless cell may take. From left to right it holds pin A with the A buffers
+and the first pass pair, the B buffers and pin B, the two carry pairs with
+the x latch drawn above the first of them on its x_q and x_p gate columns,
+the k latch and the COUT inverter, the second pass pair with the s latch and
+the SUM inverter, and the CIN buffers with pin CIN on the last track. The
+pins hold four or six landings each (section 4.3 of the row template
+document). The complement rails b_n and c_n reach their gates on poly
+channels of up to 5.08 µm, so the cell is extracted with wire resistance,
+as the other CPL cells are. Six met1 levels carry the longer routes, and
+routes that cross a pin keep off the two lowest landings of that pin.
+
+A narrower cell was not reached. The present arrangement needs 17.96 µm
+even with every column on its track, which is more than 37 sites
+(17.76 µm), so a narrower cell needs narrower latches.
+
+4 Restore proof
+===============
+
+The restore proof rows of signoff/etchmargin.toml gave the figures below on
+the extracted netlist in the last ``signoff run signoff/etchmargin.toml``.
+
+=================================  ============  ==============  ==============  ==============
+row                                limit         tt              ss              30 samples, tt
+=================================  ============  ==============  ==============  ==============
+SUM settle error (share of VDD)    at most 0.1   6.9e-07         1.6e-05         1.1e-06 worst
+COUT settle error                  at most 0.1   7.9e-07         2.5e-05         1.3e-06 worst
+static current per transistor      at most 1 nA  0.045 nA        0.27 nA         not run
+SUM NM_L / NM_H (share of VDD)     at least 0.3  0.490 / 0.488   0.533 / 0.452   not run
+COUT NM_L / NM_H                   at least 0.3  0.490 / 0.488   0.533 / 0.452   not run
+=================================  ============  ==============  ==============  ==============
+
+5 Planted fault
+===============
+
+tests/faults/fa_latch_cut.patch deletes the met1 wire that joins the drain
+of the x latch PMOS MPX0 (node x_q) to the gate of its partner MPX1. It is
+a [[fault]] of signoff/etchmargin.toml that must fail lvs, and signoff's
+faults check catches it: netgen finds 22 nets in the layout against 21 in
+the schematic, with x_q in two halves. The kit's DRC and the relaxed DRC
+both pass on the cut layout.

@@ -143,12 +143,12 @@ The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_ha_1, one
 
 | Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
 |-------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| ha_sum_settle           | at most 0.1 VDD  | tt        | 1      | 5.3458e-07 | 5.3458e-07 | VDD  | layout  |
+| ha_sum_settle           | at most 0.1 VDD  | tt        | 1      | 5.3437e-07 | 5.3437e-07 | VDD  | layout  |
 | ha_sum_settle           | at most 0.1 VDD  | ss        | 1      | 5.3568e-06 | 5.3568e-06 | VDD  | layout  |
-| ha_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 3.7911e-07 | 1.0283e-06 | VDD  | layout  |
-| ha_cout_settle          | at most 0.1 VDD  | tt        | 1      | 5.4872e-05 | 5.4872e-05 | VDD  | layout  |
-| ha_cout_settle          | at most 0.1 VDD  | ss        | 1      | 0.00012872 | 0.00012872 | VDD  | layout  |
-| ha_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 4.8595e-05 | 6.1752e-05 | VDD  | layout  |
+| ha_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 3.7946e-07 | 1.0283e-06 | VDD  | layout  |
+| ha_cout_settle          | at most 0.1 VDD  | tt        | 1      | 5.4815e-05 | 5.4815e-05 | VDD  | layout  |
+| ha_cout_settle          | at most 0.1 VDD  | ss        | 1      | 0.00012864 | 0.00012864 | VDD  | layout  |
+| ha_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 4.8595e-05 | 6.174e-05  | VDD  | layout  |
 | ha_static               | at most 1e-09 A  | tt        | 1      | 4.5469e-11 | 4.5469e-11 | A    | layout  |
 | ha_static               | at most 1e-09 A  | ss        | 1      | 2.7937e-10 | 2.7937e-10 | A    | layout  |
 | ha_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD  | layout  |

@@ -124,9 +124,9 @@ The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_xor2_1, o
 
 | Row                    | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
 |------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| xor2_x_settle          | at most 0.1 VDD  | tt        | 1      | 5.6735e-07 | 5.6735e-07 | VDD  | layout  |
+| xor2_x_settle          | at most 0.1 VDD  | tt        | 1      | 5.6691e-07 | 5.6691e-07 | VDD  | layout  |
 | xor2_x_settle          | at most 0.1 VDD  | ss        | 1      | 5.3193e-06 | 5.3193e-06 | VDD  | layout  |
-| xor2_x_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 3.3299e-07 | 8.2966e-07 | VDD  | layout  |
+| xor2_x_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 3.331e-07  | 8.2981e-07 | VDD  | layout  |
 | xor2_static            | at most 1e-09 A  | tt        | 1      | 5.6461e-11 | 5.6461e-11 | A    | layout  |
 | xor2_static            | at most 1e-09 A  | ss        | 1      | 3.4046e-10 | 3.4046e-10 | A    | layout  |
 | xor2_x_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD  | layout  |

@@ -130,60 +130,68 @@ to simulate, and it asks no stated bench of it, so none is given.
 7 Runs
 ======
 
-The times below were measured on this machine (8 cores, Intel Xeon) by
-``python -m etchmargin characterise --jobs 2``, which prints each job's
-time, for the four cells drawn so far. A model load takes about 4 s, so the
-leakage jobs are almost all load. The whole run took 2 min 39 s.
+The times below were measured on this machine (8 cores, Intel Xeon, shared
+with other runs at the time) by ``python -m etchmargin characterise
+--jobs 2``, which prints each job's time, for the five cells drawn so far.
+The whole run took 9 min 50 s. A model load takes about 4 s, so the leakage
+jobs are almost all load.
 
-==========  ===========  ======  ======
-cell        job          tt (s)  ss (s)
-==========  ===========  ======  ======
-etm_inv_1   A to Y       5.0     4.3
-etm_inv_1   leakage      4.1     3.6
-etm_tap_1   leakage      3.5     3.6
-etm_xor2_1  A to X       23.2    24.0
-etm_xor2_1  B to X       23.0    24.3
-etm_xor2_1  leakage      3.8     3.7
-etm_ha_1    A to COUT    16.0    16.8
-etm_ha_1    B to COUT    17.3    17.8
-etm_ha_1    A to SUM     26.1    29.8
-etm_ha_1    B to SUM     28.8    29.3
-etm_ha_1    leakage      4.0     3.5
-==========  ===========  ======  ======
+==========  ============  ======  ======
+cell        job           tt (s)  ss (s)
+==========  ============  ======  ======
+etm_inv_1   A to Y        5.4     4.6
+etm_inv_1   leakage       4.5     3.8
+etm_tap_1   leakage       3.8     3.9
+etm_xor2_1  A to X        20.5    17.1
+etm_xor2_1  B to X        20.6    16.9
+etm_xor2_1  leakage       4.3     3.7
+etm_ha_1    A to COUT     14.5    12.5
+etm_ha_1    B to COUT     14.2    12.9
+etm_ha_1    A to SUM      20.0    20.4
+etm_ha_1    B to SUM      25.0    19.4
+etm_ha_1    leakage       4.8     4.0
+etm_fa_1    A to COUT     50.8    47.7
+etm_fa_1    B to COUT     48.8    48.9
+etm_fa_1    CIN to COUT   53.6    38.9
+etm_fa_1    A to SUM      118.8   90.4
+etm_fa_1    B to SUM      115.7   95.4
+etm_fa_1    CIN to SUM    108.6   95.3
+etm_fa_1    leakage       4.5     4.2
+==========  ============  ======  ======
 
-An arc of etm_inv_1 spends about 1 s on its 25 transients (0.04 s each).
-The RC-extracted CPL cells cost far more: an etm_xor2_1 arc spends about
-19 s on 50 transients (0.38 s each), an etm_ha_1 SUM arc about 24 s on 50
-(0.48 s each) and a COUT arc about 13 s on 25 (0.5 s each).
+etm_fa_1 takes 501 s at tt and 421 s at ss, 15.4 core-minutes in all. Its
+COUT arcs run 50 transients on one model load (about 0.9 s a transient) and
+its SUM arcs screen four side states and then run 50 transients, on two
+loads (about 2 s a transient). The RC-extracted CPL cells cost far more
+than etm_inv_1, whose arc spends about 1 s on 25 transients.
 
 The cells not drawn yet are extrapolated from the transients and model
-loads that their arcs need, counted from their functions, and from the cost
-of a transient of etm_ha_1 (20 devices, 0.48 s) scaled by device count: about
-0.8 s for the full adders (34 devices) and about 1.7 s for etm_cmpr42_1
-(about 70 devices, an estimate). The drawn cells take their measured times.
+loads that their arcs need, counted from their functions, and from the
+measured etm_fa_1, which averages 1.3 s a transient over its arcs. The
+other full adders are taken as etm_fa_1, and etm_cmpr42_1 (about 70
+devices, an estimate) at twice its cost a transient.
 
-============  ====  ===========  ===========  ============  ==============
-cell          arcs  transients   model loads  s/transient   s per corner
-============  ====  ===========  ===========  ============  ==============
-etm_inv_1     1     25           2            0.04          9 (measured)
-etm_inv_4     1     25           2            0.04          9
-etm_buf_2     1     25           2            0.06          10
-etm_conb_1    0     0            1            --            4
-etm_tap_1     0     0            1            --            4 (measured)
-etm_fill_1    0     0            1            --            4
-etm_xor2_1    2     100          3            0.38          50 (measured)
-etm_ha_1      4     150          5            0.48          92 (measured)
-etm_fa_1      6     312          10           0.8           290
-etm_fa_1w     6     312          10           0.8           290
-etm_fa_2      6     312          10           0.85          305
-etm_cmpr42_1  13    794          27           1.7           1,458
-============  ====  ===========  ===========  ============  ==============
+============  ====  ===========  ===========  ================
+cell          arcs  transients   model loads  s per corner
+============  ====  ===========  ===========  ================
+etm_inv_1     1     25           2            10 (measured)
+etm_inv_4     1     25           2            10
+etm_buf_2     1     25           2            10
+etm_conb_1    0     0            1            4
+etm_tap_1     0     0            1            4 (measured)
+etm_fill_1    0     0            1            4
+etm_xor2_1    2     100          3            41 (measured)
+etm_ha_1      4     150          5            74 (measured)
+etm_fa_1      6     312          10           461 (measured)
+etm_fa_1w     6     312          10           461
+etm_fa_2      6     312          10           480
+etm_cmpr42_1  13    794          27           2,170
+============  ====  ===========  ===========  ================
 
-The sum is about 2,530 s a corner, so tt and ss together take about 84
-core-minutes, or about 42 minutes on 2 cores. This is over the 13 minutes
-that the CI plan gives characterisation for 12 cells on 2 cores, by a
-factor of about three, and with the other stages it would not fit the
-60-minute CI limit. etm_cmpr42_1 alone takes more than half, through its
-16-state SUM arcs and its size. The overrun is an open item of the CI plan
-(``etm:ci:characterise_time`` in ``signoff/pending``), to be met by a
+The sum is about 3,730 s a corner, so tt and ss together take about 124
+core-minutes, or about 62 minutes on 2 cores. This is over the 13 minutes
+that the CI plan gives characterisation for 12 cells on 2 cores by a factor
+of nearly five, and over the whole 60-minute CI limit on its own.
+etm_cmpr42_1 takes more than half. The overrun is an open item of the CI
+plan (``etm:ci:characterise_time`` in ``signoff/pending``), to be met by a
 change of method, not by dropping work from CI.

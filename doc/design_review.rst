@@ -147,10 +147,11 @@ Where the two runs differ, both figures are given.
      - A 5 by 5 grid, side states screened at the centre point, full grids
        for the two slowest states, and jobs split by arc (section 7).
      - The characteriser runs the 5 by 5 grid with the screening, one
-       process an arc. Its timed run on the four drawn cells and the
+       process an arc. Its timed run on the five drawn cells and the
        extrapolation to all 12 cells are in the characterisation document,
-       section 7. The extrapolation gives about 42 minutes on 2 cores
-       against the 13 planned, so the budget is not met
+       section 7. The extracted etm_fa_1 takes 15.4 core-minutes at tt and
+       ss, and the extrapolation gives about 62 minutes on 2 cores against
+       the 13 planned, so the budget is not met
        (etm:ci:characterise_time).
    * - R8
      - The restore proof with 30 mismatch samples for each CPL cell and

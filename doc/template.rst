@@ -100,6 +100,10 @@ built GDS and compares them with this table.
 ==========  ====  ===========  ========
 cell        pin   track (µm)   landings
 ==========  ====  ===========  ========
+etm_buf_2   A     0.24         4
+etm_buf_2   X     1.68         4
+etm_conb_1  HI    0.24         3
+etm_conb_1  LO    1.20         2
 etm_fa_1    A     0.24         4
 etm_fa_1    B     5.52         4
 etm_fa_1    CIN   18.00        4
@@ -111,6 +115,8 @@ etm_ha_1    COUT  8.40         3
 etm_ha_1    SUM   7.44         3
 etm_inv_1   A     0.24         4
 etm_inv_1   Y     1.20         6
+etm_inv_4   A     0.24         4
+etm_inv_4   Y     3.12         7
 etm_xor2_1  A     0.24         4
 etm_xor2_1  B     8.40         4
 etm_xor2_1  X     6.48         3

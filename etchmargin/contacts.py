@@ -211,9 +211,17 @@ def read_layers(layout, cell, where):
             corner = skewed.bbox().p1 * layout.dbu
             raise BuildError(f"{name} holds a shape that is not Manhattan near ({corner.x:.3f}, {corner.y:.3f}), "
                              f"which the check cannot measure", where)
-    if regions["diff"].is_empty() and regions["tap"].is_empty():
+    # A fill cell has nothing to judge by design; any other cell without
+    # diffusion is a fault of its drawing.
+    if regions["diff"].is_empty() and regions["tap"].is_empty() and not spacer(cell.name):
         raise BuildError(f"cell {cell.name} has no diffusion or tap, so there is nothing to judge", where)
     return regions
+
+
+def spacer(name):
+    """Whether a cell of the library is a CORE SPACER cell."""
+    path = cellspec.spec_path(name)
+    return path.is_file() and cellspec.load(path).lef_class == "CORE SPACER"
 
 
 # ---- judging ---------------------------------------------------------------

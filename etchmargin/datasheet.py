@@ -259,6 +259,9 @@ def transistors(path, cell, where=None):
         if keyword.startswith("m"):
             count += multiplier
         elif keyword.startswith("x"):
+            # the kit's resistors and capacitors are devices but no transistors
+            if models and re.fullmatch(r"sky130_fd_pr__(res|cap)_\w*", models[-1]):
+                continue
             if not models or not re.fullmatch(r"sky130_fd_pr__[np]fet\w*", models[-1]):
                 raise BuildError(f"'{words[0]}' is no transistor; hierarchical subcircuits are not counted",
                                  where, number)
@@ -919,8 +922,10 @@ def figures(cell, sources):
     for corner, found in zip(corners[1:], per_corner[1:]):
         if set(found["arcs"]) != set(arcs):
             raise BuildError(f"{cell} has other timing arcs at {corner} than at {corners[0]}")
-    if functions and not arcs:
-        raise BuildError(f"{cell} has outputs and no timing arcs", tt.where)
+    # a tie cell's constant outputs have no arcs, any other output must
+    reads = any(spec.function_names(spec.parse_function(text)) for text in functions.values())
+    if reads and not arcs:
+        raise BuildError(f"{cell} has outputs that read inputs and no timing arcs", tt.where)
 
     # size and kit twins
     lef_path = sources.lef / f"{cell}.lef"

@@ -344,3 +344,22 @@ def test_box_fit_is_exact_to_one_unit(room, fits):
     region = kdb.Region(kdb.Box(0, 0, room, 170))
     assert contacts.holds(region, 530, 170) is fits
     assert contacts.holds(region.transformed(kdb.Trans(1, False, 0, 0)), 170, 530) is fits
+
+
+# ---- fill cells ------------------------------------------------------------
+
+def test_fill_cell_without_diffusion_passes(tmp_path):
+    gds = layout.build("etm_fill_1", tmp_path / "etm_fill_1.gds")
+    result = contacts.judge(gds)
+    assert result.terminals == [] and result.landings == []
+
+
+def test_logic_cell_without_diffusion_fails(tmp_path):
+    gds = layout.build("etm_fill_1", tmp_path / "etm_fill_1.gds")
+    renamed = tmp_path / "etm_inv_1.gds"
+    copy = kdb.Layout()
+    copy.read(str(gds))
+    copy.top_cell().name = "etm_inv_1"
+    copy.write(str(renamed))
+    with pytest.raises(BuildError, match="etm_inv_1 has no diffusion or tap"):
+        contacts.judge(renamed)

@@ -561,6 +561,15 @@ def test_transistor_count_joins_lines_and_multiplies():
     assert datasheet.transistors(CASES / "cdl" / "etm_xor2_1.cdl", "etm_xor2_1") == 4
 
 
+def test_resistors_are_no_transistors(tmp_path):
+    path = tmp_path / "conb.spice"
+    path.write_text(".subckt conb VGND VNB VPB VPWR HI LO\n"
+                    "XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u\n"
+                    "XR1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u\n"
+                    "XM0 HI LO VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n")
+    assert datasheet.transistors(path, "conb") == 1
+
+
 @pytest.mark.parametrize("text, message", [
     (".SUBCKT other A\n.ENDS\n", "no .subckt etm_inv_1"),
     (".SUBCKT etm_inv_1 A Y\nXMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42\n", "has no .ends"),
@@ -782,3 +791,14 @@ def test_numbers():
     assert datasheet.figure(2.833) == "2.833"
     assert datasheet.figure(-0.000583) == "-0.0005830"
     assert datasheet.figure(0) == "0"
+
+
+# ---- tie cells -------------------------------------------------------------
+
+def test_tie_cell_page_without_arcs(tmp_path):
+    """A cell whose outputs are constants has outputs and no arcs, from the committed views."""
+    found = sources(cells=ROOT / "cells", lib=ROOT / "lib", lef=ROOT / "lef", cdl=ROOT / "cdl",
+                    config=ROOT / "signoff" / "etchmargin.toml", values=tmp_path / "absent.csv")
+    text = datasheet.page("etm_conb_1", found)
+    function = section(text, "## 1. Function")
+    assert "| HI     | 1        |" in function and "| LO     | 0        |" in function

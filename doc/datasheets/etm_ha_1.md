@@ -139,28 +139,7 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 ## 6. Restore proof
 
-The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_ha_1, one line for each condition. Mismatch samples at one condition share a line. The limit is the row's own, and signoff's report.json holds the verdict.
-
-| Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
-|-------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| ha_sum_settle           | at most 0.1 VDD  | tt        | 1      | 5.3437e-07 | 5.3437e-07 | VDD  | layout  |
-| ha_sum_settle           | at most 0.1 VDD  | ss        | 1      | 5.3568e-06 | 5.3568e-06 | VDD  | layout  |
-| ha_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 3.7946e-07 | 1.0283e-06 | VDD  | layout  |
-| ha_cout_settle          | at most 0.1 VDD  | tt        | 1      | 5.4815e-05 | 5.4815e-05 | VDD  | layout  |
-| ha_cout_settle          | at most 0.1 VDD  | ss        | 1      | 0.00012864 | 0.00012864 | VDD  | layout  |
-| ha_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 4.8595e-05 | 6.174e-05  | VDD  | layout  |
-| ha_static               | at most 1e-09 A  | tt        | 1      | 4.5469e-11 | 4.5469e-11 | A    | layout  |
-| ha_static               | at most 1e-09 A  | ss        | 1      | 2.7937e-10 | 2.7937e-10 | A    | layout  |
-| ha_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD  | layout  |
-| ha_sum_nm_low           | at least 0.3 VDD | ss        | 1      | 0.5328     | 0.5328     | VDD  | layout  |
-| ha_sum_nm_high          | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD  | layout  |
-| ha_sum_nm_high          | at least 0.3 VDD | ss        | 1      | 0.4515     | 0.4515     | VDD  | layout  |
-| ha_cout_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4833     | 0.4833     | VDD  | layout  |
-| ha_cout_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5241     | 0.5241     | VDD  | layout  |
-| ha_cout_nm_high         | at least 0.3 VDD | tt        | 1      | 0.4866     | 0.4866     | VDD  | layout  |
-| ha_cout_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4506     | 0.4506     | VDD  | layout  |
-
-Source: signoff run signoff/etchmargin.toml, spec/values.csv.
+The restore proof figures are not available. No signoff run has written build/signoff/etchmargin/spec/values.csv, which would hold them.
 
 ## 7. Layout
 

@@ -88,9 +88,10 @@ def test_header(library):
     assert plain(top["default_operating_conditions"]) == "tt"
     voltages = {plain(name): value for name, value in top.get_attributes("voltage_map")}
     assert voltages == {"VPWR": 1.8, "VGND": 0, "VPB": 1.8, "VNB": 0}
-    for kind, name in (("lu_table_template", "delay_5x5"), ("power_lut_template", "power_5x5")):
+    for kind, name, slew in (("lu_table_template", "delay_5x5", "input_net_transition"),
+                             ("power_lut_template", "power_5x5", "input_transition_time")):
         template = top.get_group(kind, name)
-        assert plain(template["variable_1"]) == "input_net_transition"
+        assert plain(template["variable_1"]) == slew
         assert plain(template["variable_2"]) == "total_output_net_capacitance"
         assert list(array(template, "index_1")) == list(GRID.slews)
         assert list(array(template, "index_2")) == list(GRID.loads)
@@ -215,6 +216,20 @@ def test_opensta_reads_without_warning(library):
     assert code == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
     assert "cells 2" in output.splitlines(), output
+
+
+def test_opensta_reports_power(library):
+    """OpenSTA takes internal power only from tables indexed by input_transition_time."""
+    netlist = library.parent / "one.v"
+    netlist.write_text("module one (a, y);\n  input a;\n  output y;\n  etm_inv_1 u0 (.A(a), .Y(y));\nendmodule\n")
+    script = library.parent / "power.tcl"
+    script.write_text(f"read_liberty {library.name}\nread_verilog one.v\nlink_design one\n"
+                      "create_clock -name clock -period 5\nset_input_transition 0.1 [all_inputs]\n"
+                      "report_power\nexit\n")
+    result = run(["sta", "-no_init", "-no_splash", "-exit", script.name], library.parent)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "STA-0226" not in output and any(line.startswith("Total") for line in output.splitlines()), output
 
 
 def test_opensta_reports_a_short_row(library, tmp_path):

@@ -137,6 +137,7 @@ views: all
 # ---- checks ----------------------------------------------------------------
 
 include flow/pin_access/pin_access.mk
+include block/csd_mult/block.mk
 include benches/review/review.mk
 
 # ---- own checks -------------------------------------------------------------
@@ -167,7 +168,7 @@ test: venv
 	@$(STAMP) pytest end
 
 # The pending list is printed whether signoff passes or not.
-signoff: all
+signoff: all block
 	@$(STAMP) signoff start
 	status=0; signoff run signoff/etchmargin.toml || status=$$?; \
 	$(STAMP) signoff end; \
@@ -197,6 +198,7 @@ check:
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory pin-access
 	$(MAKE) --no-print-directory own-checks
+	$(MAKE) --no-print-directory block-sim
 	$(MAKE) --no-print-directory signoff
 
 clean:

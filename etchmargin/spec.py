@@ -73,6 +73,13 @@ class CellSpec:
                 return pin
         return None
 
+    def device(self, name):
+        """The device of that name; a missing one is a fault of the spec."""
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise BuildError(f"no device {name}", self.path)
+
 
 def shown(path):
     """A path as printed in messages: relative to the repository when inside it."""

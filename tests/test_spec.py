@@ -176,3 +176,10 @@ def test_not_and_constants():
     assert spec.parse_function("!(A & 1)") == ("not", ("and", [("name", "A"), ("const", 1)]))
     assert spec.parse_function("0") == ("const", 0)
     assert spec.function_names(spec.parse_function("(A&B)|(A&C)|(B&C)")) == {"A", "B", "C"}
+
+
+def test_device_by_name():
+    cell = spec.load(spec.spec_path("etm_inv_1"))
+    assert cell.device("MP0").w == 1.12
+    with pytest.raises(BuildError, match="no device MX9"):
+        cell.device("MX9")

@@ -15,16 +15,9 @@ from etchmargin.pcells import rule, snap
 STAGES = {"nfet_01v8": ("MN0", "MN1"), "pfet_01v8": ("MP0", "MP1")}
 
 
-def device(spec, name):
-    found = [item for item in spec.devices if item.name == name]
-    if not found:
-        raise BuildError(f"no device {name}", spec.path)
-    return found[0]
-
-
 def strip(spec, kind):
     """The three-finger strip that holds both stages of a kind."""
-    first, second = (device(spec, name) for name in STAGES[kind])
+    first, second = (spec.device(name) for name in STAGES[kind])
     if first.w != second.w or first.l != second.l or (first.fingers, second.fingers) != (1, 2):
         raise BuildError(f"{first.name} and {second.name} share a strip: one w and l, "
                          f"and one and two fingers", spec.path)

@@ -17,16 +17,9 @@ from etchmargin.pcells import rule, snap
 STRIPS = {"nfet_01v8": ("MND", "MNL"), "pfet_01v8": ("MPH", "MPD")}
 
 
-def device(spec, name):
-    found = [item for item in spec.devices if item.name == name]
-    if not found:
-        raise BuildError(f"no device {name}", spec.path)
-    return found[0]
-
-
 def strip(spec, kind):
     """One diffusion strip of two fingers for the device pair of a kind."""
-    left, right = (device(spec, name) for name in STRIPS[kind])
+    left, right = (spec.device(name) for name in STRIPS[kind])
     if (left.w, left.l) != (right.w, right.l):
         raise BuildError(f"{left.name} and {right.name} share a strip and must have one w and l", spec.path)
     return pcells.mos(kind, left.w, left.l, 2, spec.contacts["diffusion"])

@@ -120,8 +120,11 @@ Where the two runs differ, both figures are given.
      - Blocks the routed check
      - The row infrastructure cells are built with the first run of the
        routed block (section 2).
-     - Pending (etm:cell:etm_fill_1, etm:cell:etm_conb_1,
-       etm:cell:etm_buf_2, etm:cell:etm_inv_4, etchmargin:routed).
+     - etm_fill_1, etm_conb_1, etm_buf_2 and etm_inv_4 pass every
+       signoff item. The routed CSD multiplier (``make block``) fills its
+       rows with etm_fill_1 and buffers its ports with etm_buf_2, and its
+       routed DRC and LVS pass. It holds no etm_conb_1 or etm_inv_4, which
+       stand open in signoff/pending under etchmargin:routed.
    * - R6
      - A row keyed etchmargin:CHECK:ITEM for a cell that is not configured
        fails the run, because nothing fails under it. A key
@@ -190,9 +193,12 @@ Where the two runs differ, both figures are given.
      - etchmargin/template.py fixes TAPLESS_WIDTH_MAX = 28.5, and the row
        PCell refuses a wider tapless cell with a BuildError
        (test_tapless_cell_one_site_past_limit_fails in
-       tests/test_pcells.py). The test of the template check and signoff
-       drc of etm_cmpr42_1 between taps are pending (etm:check:template,
-       etm:cell:etm_cmpr42_1).
+       tests/test_pcells.py), and the template check holds every cell to
+       it (tests/test_templatecheck.py, 28.8 µm fails and 28.32 µm
+       passes). The block platform taps every 14.40 µm, which leaves
+       28.32 µm between taps in a row and holds etm_fa_1 (18.24 µm).
+       signoff drc of etm_cmpr42_1 between taps is pending
+       (etm:cell:etm_cmpr42_1).
    * - R10
      - Two series 0.42/0.15 NMOS pass a high into 2 fF. In the review, at
        ss, 1.60 V and 100 C the node stalls at 0.825 V, the output of a

@@ -184,6 +184,12 @@ is high in the first column because ``etm_tap_1`` fills the rows there.
 7 Open items
 ============
 
+* ``make block-access`` runs the pin-access judge of the library on the
+  routed block. It finds 3 of 288 signal pins whose via cut lies 0.05 to
+  0.07 µm outside the pin, all COUT of etm_ha_1, reached on tracks where
+  the L-shaped li1 pin is narrower than a landing. Four nets with one
+  connection and no route are not judged.
+
 * No block meets the 5 ns virtual clock.
 * The ``routed`` check fails while csd_mult has no instance of
   ``etm_xor2_1``, ``etm_conb_1`` and ``etm_inv_4`` (section 4).

@@ -316,6 +316,7 @@ class Net:
     line: int
     pins: list = field(default_factory=list)     # (component, pin)
     vias: list = field(default_factory=list)
+    routed: bool = False
 
 
 @dataclass
@@ -446,6 +447,7 @@ def connections(stream):
 
 def read_wiring(stream, net, design, library):
     """Regular wiring after + ROUTED, FIXED, COVER or NOSHIELD up to the next '+' or ';'."""
+    net.routed = True
     while True:
         layer = stream.take()
         if layer not in library.layers:
@@ -626,6 +628,8 @@ def judge(design, library):
     lines, failures, pins = [], 0, 0
     # a signal pin on a special net would go unjudged
     for net, name, pin_name, line in design.special:
+        if name == "PIN":
+            continue
         held = design.components.values() if name == "*" else [design.components.get(name)]
         for component in held:
             macro = library.macros.get(component.master) if component else None
@@ -634,6 +638,10 @@ def judge(design, library):
                 raise BuildError(f"special net {net} holds ( {name} {pin_name} ), which the judge does not read",
                                  design.where, line)
     for net in design.nets:
+        # a net with one connection and no route has nothing to reach
+        if len(net.pins) < 2 and not net.routed:
+            lines.append(f"net {net.name} has one connection and no route; not judged")
+            continue
         for name, pin_name, line in net.pins:
             if name == "PIN":
                 continue

@@ -183,3 +183,20 @@ def test_kit_technology_lef():
     assert library.layers["mcon"][1] == "CUT"
     half = Fraction("0.085")
     assert ("mcon", (-half, -half, half, half)) in library.vias["L1M1_PR_MR"]
+
+
+# ---- nets with nothing to reach ---------------------------------------------
+
+def test_design_pin_on_special_net_is_not_judged(capsys, tmp_path):
+    path = edited(tmp_path, "openroad.def", "- VPWR ( * VPWR ) + USE POWER ;",
+                  "- VPWR ( * VPWR ) ( PIN VPWR ) + USE POWER ;")
+    status, lines, _ = run(capsys, path)
+    assert status == 0
+    assert lines[-1].startswith("PIN ACCESS PASS")
+
+
+def test_net_with_one_connection_is_not_judged(capsys, tmp_path):
+    path = edited(tmp_path, "openroad.def", "NETS 3 ;", "NETS 4 ;\n    - dangling ( u2 Y ) + USE SIGNAL ;")
+    status, lines, _ = run(capsys, path)
+    assert "net dangling has one connection and no route; not judged" in lines
+    assert status == 0

@@ -18,7 +18,7 @@ CELL_MODELS    := $(filter-out verilog/etm_tap_1.v,$(wildcard verilog/etm_*.v))
 TECH_LEF_OUT   := $(PLATFORM_BUILD)/etm.tlef
 MERGED_LEF_OUT := $(PLATFORM_BUILD)/etm_merged.lef
 
-.PHONY: platform block-sim block-synth block block-compare
+.PHONY: platform block-sim block-synth block block-access block-compare
 
 # ---- platform ----------------------------------------------------------------
 
@@ -68,6 +68,11 @@ block: block-synth layout
 	grep 'DRT-0199' $(BLOCK_LOGS)/5_2_route.log | tail -n 1 | grep -q 'Number of violations = 0\.$$'
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_BUILD)/
 	@$(STAMP) block end
+
+# Every via that reaches a signal pin of the routed block must lie inside it.
+block-access: block
+	$(PYTHON) -m etchmargin.access $(BLOCK_RESULTS)/6_final.def $(TECH_LEF_OUT) lef/etm_site.lef \
+	    $(filter-out lef/etm_site.lef,$(wildcard lef/etm_*.lef))
 
 # ---- the same block on sky130hs ------------------------------------------------------
 

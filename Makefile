@@ -113,8 +113,9 @@ build/lef/etm_site.lef: $(SOURCES)
 	$(ETM) abstract --site
 
 # signoff extract writes the netlist that signoff simulates again, so the
-# tables are made on exactly that netlist.
-build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+# tables are made on exactly that netlist. The configuration sets each cell's
+# parasitics, so a change there extracts again.
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl signoff/etchmargin.toml
 	signoff extract signoff/etchmargin.toml $*
 
 # One run makes the Liberty of every corner of the limits file.

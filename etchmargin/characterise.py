@@ -21,7 +21,7 @@ LEFS      = ROOT / "build" / "lef"
 LIBRARIES = ROOT / "build" / "lib"
 
 # Slews from a strong driver on a short wire to a weak one on a long wire,
-# loads from one inverter input to about fifty.
+# loads from a bare pin to about forty inverter inputs.
 GRID = timing.Grid(slews=(0.01, 0.03, 0.1, 0.4, 1.5), loads=(0.0005, 0.002, 0.008, 0.03, 0.1))
 CENTRE = (2, 2)
 
@@ -351,20 +351,20 @@ def lef_area(cell):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def jobs_for(cells, corners):
+def jobs_for(specs, corners):
     """(kind, cell, spec, arc, corner) of every ngspice job, in a fixed order."""
     jobs = []
     for corner in corners:
-        for cell in cells:
-            spec = cellspec.load(cellspec.spec_path(cell))
+        for cell, spec in specs.items():
             for arc in cellarcs.arcs(spec):
                 jobs.append(("arc", cell, spec, arc, corner))
             jobs.append(("leakage", cell, spec, None, corner))
     return jobs
 
 
-def characterise(cells, corners, workers=1, report=print):
-    """{corner name: [CellResult]} for every cell at every corner."""
+def characterise(specs, corners, workers=1, report=print):
+    """{corner name: [CellResult]} for every cell, given {name: spec}, at every corner."""
+    cells = list(specs)
     areas = {cell: lef_area(cell) for cell in cells}
 
     def work(job):
@@ -382,7 +382,7 @@ def characterise(cells, corners, workers=1, report=print):
                f"{time.monotonic() - started:6.1f} s")
         return value
 
-    jobs = jobs_for(cells, corners)
+    jobs = jobs_for(specs, corners)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(work, job) for job in jobs]
         try:
@@ -422,7 +422,7 @@ def libraries(cells, workers=1, folder=None, report=print):
     specs = {cell: cellspec.load(cellspec.spec_path(cell)) for cell in cells}
     targets = [folder / f"{corner.library}.lib" for corner in corners]
     try:
-        results = characterise(cells, corners, workers, report)
+        results = characterise(specs, corners, workers, report)
         return [liberty.write(corner, GRID, results[corner.name], specs, target)
                 for corner, target in zip(corners, targets)]
     except BaseException:

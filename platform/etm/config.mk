@@ -18,48 +18,14 @@ export SC_LEF    = $(ETM_BUILD)/etm_merged.lef
 export LIB_FILES = $(ETM_ROOT)/lib/etm_tt_025C_1v80.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(wildcard $(ETM_ROOT)/build/gds/etm_*.gds) $(ADDITIONAL_GDS)
 
-# ---- cells that are still being drawn ------------------------------------------
+# ---- row cells -----------------------------------------------------------------
 
-# Each role names its own cell as soon as that cell's LEF is in lef/.
-# Until then the one-site tap fills and the inverter drives ABC's inputs.
-ETM_HAS_FILL := $(wildcard $(ETM_ROOT)/lef/etm_fill_1.lef)
-ETM_HAS_BUF  := $(wildcard $(ETM_ROOT)/lef/etm_buf_2.lef)
-ETM_HAS_CONB := $(wildcard $(ETM_ROOT)/lef/etm_conb_1.lef)
-
-ifneq ($(ETM_HAS_FILL),)
-export FILL_CELLS = etm_fill_1
-else
-export FILL_CELLS = etm_tap_1
-endif
-
-ifneq ($(ETM_HAS_BUF),)
+export FILL_CELLS             = etm_fill_1
 export MIN_BUF_CELL_AND_PORTS = etm_buf_2 A X
 export ABC_DRIVER_CELL        = etm_buf_2
-else
-export MIN_BUF_CELL_AND_PORTS = etm_inv_1 A Y
-export ABC_DRIVER_CELL        = etm_inv_1
-export SYNTH_INSBUF           = 0
-# OpenROAD's resizer stops with RSZ-0022 when the library has no buffer,
-# so every repair step is left out until etm_buf_2 is drawn.
-export REMOVE_ABC_BUFFERS      = 1
-export DONT_BUFFER_PORTS       = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_CTS_REPAIR_TIMING  = 1
-export GPL_TIMING_DRIVEN       = 0
-export PRE_RESIZE_TCL          = $(PLATFORM_DIR)/no_buffer.tcl
-endif
-
-
-
-# A constant left in a netlist without etm_conb_1 fails the mapped check of
-# synthesis, because the tie cell is not in the Liberty yet.
-export TIEHI_CELL_AND_PORT = etm_conb_1 HI
-export TIELO_CELL_AND_PORT = etm_conb_1 LO
-ifeq ($(ETM_HAS_CONB),)
-export SKIP_REPAIR_TIE_FANOUT = 1
-endif
-
-export DONT_USE_CELLS += etm_tap_1
+export TIEHI_CELL_AND_PORT    = etm_conb_1 HI
+export TIELO_CELL_AND_PORT    = etm_conb_1 LO
+export DONT_USE_CELLS        += etm_tap_1
 
 # ---- synthesis ---------------------------------------------------------------
 

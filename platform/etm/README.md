@@ -21,22 +21,19 @@ The platform folder holds the files below.
 | `cells_adders_etm.v` | Yosys maps of `$alu` and `$fa` onto `etm_fa_1` and `etm_ha_1` |
 | `cells_gates_etm.v` | Yosys map of the remaining inverters and XORs |
 | `setRC.tcl` | the sky130hs wire and via parasitics |
-| `no_buffer.tcl` | resize hook used while the library has no buffer |
 
 ## 3 Cells and roles
 
-ORFS needs a cell for each role in the table below. A role that names a cell still being drawn switches to it as soon as the cell's LEF is in `lef/`. The Liberty of `lib/` must hold the cell by then, because `config.mk` looks only for the LEF.
+ORFS needs a cell for each role in the table below.
 
-| role | cell | until the cell is drawn |
-|------|------|-------------------------|
-| PLACE_SITE | `etm_core` | |
-| TAP_CELL_NAME | `etm_tap_1` | |
-| FILL_CELLS | `etm_fill_1` | `etm_tap_1` fills the rows |
-| TIEHI, TIELO | `etm_conb_1` (HI, LO) | a constant fails synthesis, and tie fan-out repair is skipped |
-| MIN_BUF | `etm_buf_2` (A, X) | `etm_inv_1` is named, and port buffering and repair are skipped |
-| Liberty | `lib/etm_tt_025C_1v80.lib` (tt) | |
-
-Without a buffer the resizer stops with RSZ-0022, and ORFS has no switch to skip the repair_design call of its resize step. `no_buffer.tcl` is therefore sourced before that step and replaces the call by a no-op.
+| role | cell |
+|------|------|
+| PLACE_SITE | `etm_core` |
+| TAP_CELL_NAME | `etm_tap_1` |
+| FILL_CELLS | `etm_fill_1` |
+| TIEHI, TIELO | `etm_conb_1` (HI, LO) |
+| MIN_BUF | `etm_buf_2` (A, X) |
+| Liberty | `lib/etm_tt_025C_1v80.lib` (tt) |
 
 The internal power tables of the etm Liberty are indexed by input_transition_time, as OpenSTA's power code requires, so ORFS reports its metrics and power and runs clock_tree_synthesis with no change. A first Liberty indexed them by input_net_transition, which OpenSTA refused with STA-0226 in every power calculation. The IR drop of the grid is analysed on met1 with the net voltages that sky130hs uses (VDD 1.8 V, VSS 0 V). For csd_mult, `make block` reported a worst IR drop of 0.62 mV on VDD.
 

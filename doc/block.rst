@@ -181,6 +181,11 @@ it (RSZ-0062). The etm cell area is 27% larger with five cells and 50%
 larger with nine, and no block meets the 5 ns period. The etm count of taps and fill
 is high in the first column because ``etm_tap_1`` fills the rows there.
 
+The global and detailed routers check antennas with the ANTENNAGATEAREA and
+ANTENNADIFFAREA of the cell LEFs, and the last ``make block`` found no net
+or pin violation (ANT-0001, ANT-0002). The library has no antenna diode
+cell, so a violation could not be repaired with one (GRT-0246).
+
 7 Open items
 ============
 

@@ -103,10 +103,38 @@ def test_bench_fails_on_a_missing_reference(tmp_path):
 def synthesise(tmp_path, source):
     design = tmp_path / "design.v"
     design.write_text(source)
-    script = (f"read_liberty -lib {LIBERTY}; read_verilog {design}; synth -flatten -top top "
+    script = (f"read_liberty -lib {LIBERTY}; read_verilog {design}; synth -flatten -noabc -top top "
               f"-extra-map {PLATFORM / 'cells_adders_etm.v'}; techmap -map {PLATFORM / 'cells_gates_etm.v'}; "
-              f"abc -liberty {LIBERTY} -dont_use etm_tap_1; stat")
+              f"abc -liberty {LIBERTY} -dont_use etm_tap_1; opt_clean -purge; stat; "
+              f"write_verilog -noattr {tmp_path / 'mapped.v'}")
     return subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, timeout=300)
+
+
+def cell_count(run, cell):
+    counts = [line.split() for line in run.stdout.splitlines() if line.split()[-1:] == [cell]]
+    return int(counts[-1][0]) if counts else 0
+
+
+SIGNED_ADD = """module top(input [3:0] a, b, output [4:0] y);
+  assign y = $signed(a) + $signed(b);
+endmodule
+"""
+
+SIGNED_BENCH = """module bench;
+  reg  [3:0] a, b;
+  wire [4:0] y;
+  integer i, wrong;
+  top dut (.a(a), .b(b), .y(y));
+  initial begin
+    wrong = 0;
+    for (i = 0; i < 256; i = i + 1) begin
+      {a, b} = i;
+      #1 if ($signed(y) !== $signed(a) + $signed(b)) wrong = wrong + 1;
+    end
+    $display("WRONG %0d", wrong);
+  end
+endmodule
+"""
 
 
 def test_an_adder_maps_onto_library_adders(tmp_path):
@@ -115,6 +143,31 @@ def test_an_adder_maps_onto_library_adders(tmp_path):
     assert run.returncode == 0, run.stdout[-2000:]
     assert "etm_fa_1" in run.stdout
     assert "$_AND_" not in run.stdout
+
+
+def test_top_sum_of_a_signed_add_is_two_xors(tmp_path):
+    run = synthesise(tmp_path, SIGNED_ADD)
+    assert run.returncode == 0, run.stdout[-2000:]
+    assert (cell_count(run, "etm_xor2_1"), cell_count(run, "etm_fa_1"), cell_count(run, "etm_ha_1")) == (2, 3, 1)
+
+
+def test_signed_add_with_xor_top_adds_every_pair(tmp_path):
+    run = synthesise(tmp_path, SIGNED_ADD)
+    assert run.returncode == 0, run.stdout[-2000:]
+    (tmp_path / "bench.v").write_text(SIGNED_BENCH)
+    models = [str(path) for path in sorted((ROOT / "verilog").glob("etm_*.v")) if path.name != "etm_tap_1.v"]
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run([tool("iverilog"), "-g2005", "-o", str(compiled), str(tmp_path / "bench.v"),
+                    str(tmp_path / "mapped.v"), *models], check=True, timeout=120)
+    run = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+    assert "WRONG 0" in run.stdout
+
+
+def test_a_read_top_carry_keeps_its_adder(tmp_path):
+    run = synthesise(tmp_path, "module top(input [3:0] a, b, output y);\n"
+                               "  assign y = a < b;\nendmodule\n")
+    assert run.returncode == 0, run.stdout[-2000:]
+    assert cell_count(run, "etm_fa_1") + cell_count(run, "etm_ha_1") >= 1
 
 
 def test_a_lone_and_gate_stops_synthesis(tmp_path):
@@ -128,6 +181,7 @@ def test_a_lone_and_gate_stops_synthesis(tmp_path):
 MEASURE = """[INFO ODB-0227] LEF file
 MEASURE logic_cells 45
 MEASURE logic_area_um2 2127.47
+MEASURE spare_cells 6
 MEASURE other_cells 1840
 MEASURE arrival_ns 11.210
 MEASURE slack_ns -7.210

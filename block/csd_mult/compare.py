@@ -12,6 +12,7 @@ from pathlib import Path
 FIELDS = (
     ("logic_cells",    "logic cells",                int,   "{}"),
     ("logic_area_um2", "logic cell area (µm²)",      float, "{:.2f}"),
+    ("spare_cells",    "spare cells with their tie", int,   "{}"),
     ("other_cells",    "taps and fill",              int,   "{}"),
     ("arrival_ns",     "critical path arrival (ns)", float, "{:.3f}"),
     ("slack_ns",       "slack at 5 ns (ns)",         float, "{:.3f}"),

@@ -9,7 +9,10 @@
 
 // ---- $alu as a ripple of $fa -------------------------------------------------
 
-// Each bit becomes its own $fa. Inputs and carries that are known constants
+// Each bit becomes its own $fa, except that the top sum is two XORs with
+// the carry last. The top carry-out is rarely read, and opt_clean then drops
+// the adder beside them; an $alu whose top carry is read keeps both.
+// Inputs and carries that are known constants
 // are passed as literals, because techmap reads constants only at a cell's
 // own inputs: a carry that a mapped neighbour fixes would otherwise reach
 // an etm_ha_1 as a tie.
@@ -108,12 +111,17 @@ module _50_etm_alu (A, B, CI, BI, X, Y, CO);
     localparam [1:0] B_STATE = operand_b(i);
     localparam [1:0] C_STATE = carry_state(i);
 
-    \$fa #(.WIDTH(1)) adder (
-      .A(A_STATE[1] ? A_STATE[0] : a_wide[i]),
-      .B(B_STATE[1] ? B_STATE[0] : b_used[i]),
-      .C(C_STATE[1] ? C_STATE[0] : carry[i]),
-      .X(carry[i+1]), .Y(Y[i])
-    );
+    wire a_bit = A_STATE[1] ? A_STATE[0] : a_wide[i];
+    wire b_bit = B_STATE[1] ? B_STATE[0] : b_used[i];
+    wire c_bit = C_STATE[1] ? C_STATE[0] : carry[i];
+
+    if (i < Y_WIDTH - 1) begin : inner
+      \$fa #(.WIDTH(1)) adder (.A(a_bit), .B(b_bit), .C(c_bit), .X(carry[i+1]), .Y(Y[i]));
+    end else begin : top
+      wire unused_sum;
+      \$fa #(.WIDTH(1)) adder (.A(a_bit), .B(b_bit), .C(c_bit), .X(carry[i+1]), .Y(unused_sum));
+      assign Y[i] = (a_bit ^ b_bit) ^ c_bit;
+    end
   end endgenerate
 
   assign CO = carry[Y_WIDTH:1];

@@ -40,6 +40,11 @@ export ADDER_MAP_FILE       ?= $(PLATFORM_DIR)/cells_adders_etm.v
 export LATCH_MAP_FILE        = $(PLATFORM_DIR)/cells_gates_etm.v
 export ABC_LOAD_IN_FF        = 5
 
+# Synth's own ABC pass is left out. It has no cell of this library to aim
+# at, and it reorders the XOR pair of an adder's top bit so that the late
+# carry passes both gates.
+export SYNTH_ARGS += -noabc
+
 # ---- floorplan ---------------------------------------------------------------
 
 export PLACE_SITE      = etm_core

@@ -60,15 +60,58 @@ step  operation       bits passed       adder width      sum width
 
 The library has no single-output AND, OR or NAND cell, so every adder must
 end in ``etm_fa_1`` and ``etm_ha_1`` cells. The platform maps each adder to
-a ripple of library adders (etm ORFS platform, section 7), which gives 32
-``etm_fa_1``, 4 ``etm_ha_1`` and 9 ``etm_inv_1`` and nothing else. The sum
-written as one expression of five shifted terms leaves constant zeros at
-the low end of the shifted operands. Yosys then builds adder bits whose
-carry is fixed by another mapped cell, and those reach a library adder as
-ties. That form was tried first and left two tie nets, so the RTL is
-written in the stepped form above.
+a ripple of library adders, and the top sum bit of each step, whose carry is
+never read, to two ``etm_xor2_1`` (etm ORFS platform, section 7). Synthesis
+gives 28 ``etm_fa_1``, 4 ``etm_ha_1``, 8 ``etm_xor2_1``, 9 ``etm_inv_1`` and
+13 ``etm_buf_2``. The buffers drive output bits that are also read inside
+the block or that pass an input straight through (p[0] and p[1]).
 
-4 Verification
+The sum written as one expression of five shifted terms leaves constant
+zeros at the low end of the shifted operands. Yosys then builds adder bits
+whose carry is fixed by another mapped cell, and those reach a library adder
+as ties. That form was tried first and left two tie nets, so the RTL is
+written in the stepped form above. The carry-save tree of the library's
+architecture needs a 22-bit constant for the sign extensions and the +1 of
+the negative term, and on this platform each constant bit folds into a half
+adder between inverters. The tree waits for ``etm_cmpr42_1``.
+
+4 Row cells
+===========
+
+The block holds every row cell of the library. The table below says how
+each one gets into it, with its count in the routed ``6_final.def`` of
+``make block``.
+
+==============  =====  ======================================================
+cell            count  how it gets into the block
+==============  =====  ======================================================
+``etm_fa_1``    29     the adder bits of the four steps, and one spare
+``etm_ha_1``    5      adder bits with a constant input, and one spare
+``etm_xor2_1``  9      the top sum bit of each step as a pair, and one spare
+``etm_inv_1``   10     the complement of x[1] to x[7] in the 2^-13 term, the
+                       inversions around one half adder with a constant 1,
+                       and one spare
+``etm_inv_4``   1      spare only
+``etm_buf_2``   43     ORFS port buffers (30) and resizer buffers (13)
+``etm_conb_1``  1      the tie of the spare group
+``etm_tap_1``   57     tapcell, at the distance of the etm ORFS platform,
+                       section 6
+``etm_fill_1``  1484   filler in every gap after detailed placement
+==============  =====  ======================================================
+
+The multiplier's function holds no constant, and the resizer's sizing moves
+leave every inverter at ``etm_inv_1``. ``etm_inv_4`` and
+``etm_conb_1`` therefore enter through a spare group, as a production block
+carries spare cells for changes in the metal layers alone.
+``block/csd_mult/spares.tcl`` adds the group after the floorplan (ORFS's
+``POST_FLOORPLAN_TCL``): one each of ``etm_inv_1``, ``etm_inv_4``,
+``etm_xor2_1``, ``etm_ha_1`` and ``etm_fa_1``, with every input tied low by
+the LO output of one ``etm_conb_1``. Their outputs are left open, so the
+router reaches the spares' inputs but none of their outputs. The group holds
+no buffer, because ORFS's ``remove_buffers`` takes out any buffer that is
+not driving a port. The sky130hs run adds the same group of the kit's cells.
+
+5 Verification
 ==============
 
 The checks below were run on this version of the RTL. The planted fault is
@@ -82,33 +125,18 @@ check                                    result
 bench on the RTL                         CSD_MULT PASS: 256 of 256 inputs
 bench on the RTL with the planted fault  CSD_MULT FAIL: 255 of 256 inputs
 bench on the mapped netlist              CSD_MULT PASS: 256 of 256 inputs
-mapped cells                             CELLS PASS: 45 instances of 3 cells
-ORFS synthesis of ``a & b`` on etm       ERROR: ABC failed with status B
+mapped cells                             CELLS PASS: 62 instances of 5 cells
+ORFS synthesis of ``a & b`` on etm       ERROR: ABC failed with status 6
 detailed route                           0 violations
 =======================================  =====================================
 
-The routed ``6_final.gds`` was also given to the ``routed`` check of
-``signoff``, through a temporary configuration under ``build/`` that adds
-the ``[routed]`` entry to the project's own. Its results are listed below.
+The routed ``6_final.gds`` is the ``[routed]`` entry of
+``signoff/etchmargin.toml``, and ``signoff run signoff/etchmargin.toml
+--only routed -v`` on the block of ``make block`` passed all 12 items: DRC
+in KLayout and Magic, LVS, and the use of each of the ten row cells. The
+check requires every row cell of the library in the block, as now drawn.
 
-=================================================  ===============================
-item                                               result
-=================================================  ===============================
-drc/KLayout, drc/Magic                             pass
-lvs                                                pass
-uses of etm_fa_1, etm_ha_1, etm_inv_1, etm_buf_2,  pass
-etm_tap_1, etm_fill_1
-uses of etm_xor2_1, etm_conb_1, etm_inv_4          fail, no instance in csd_mult
-=================================================  ===============================
-
-The results are those of ``signoff run signoff/etchmargin.toml --only
-routed`` on the block built by ``make block`` with all nine cells. The
-check requires every row cell of the library in the block. The mapped
-multiplier holds no XOR and no constant, so ``etm_xor2_1`` and
-``etm_conb_1`` stay unused, and the resizer does not upsize an inverter to
-``etm_inv_4``. The three items stand in signoff/pending.
-
-5 Flow
+6 Flow
 ======
 
 The block is built with the commands below, which are defined in
@@ -127,76 +155,75 @@ command                   what it does
                           any route violation, then copies ``6_final.odb`` and
                           ``6_final.gds`` to ``build/block/``
 ``make block-compare``    the same RTL and SDC through ORFS on sky130hs, and the
-                          table of section 6
+                          table of section 7
 ========================  =====================================================
 
 The SDC times both ports against a 5 ns virtual clock, with input and
 output delays of 1 ns (20% of the period) and a 5 fF load on every output.
 The core is 151 sites by 21 rows (72.48 by 69.93 µm) on both platforms.
 
-The times of the run that made section 6 are listed below.
+The times of the ``make block-compare`` run that made section 7 are listed
+below, from the stamps that the Makefile prints. The run shared the eight
+cores of the machine with a characterisation at four workers.
 
 ==========================================  ========
 stage                                       time (s)
 ==========================================  ========
-etm synthesis, cell check, mapped bench     3
-etm floorplan to final GDS                  30
-sky130hs whole flow, both measurements      161
+etm synthesis, cell check, mapped bench     6
+etm floorplan to final GDS                  60
+sky130hs whole flow, both measurements      244
 ==========================================  ========
 
-6 Comparison with sky130hs
+7 Comparison with sky130hs
 ==========================
 
 The same RTL was run through the same ORFS flow and SDC on the kit's
-sky130hs platform. The routed blocks were measured at tt (25 °C, 1.80 V) by
-``block/csd_mult/measure.tcl`` in OpenROAD, with the parasitics that ORFS
-extracted (``6_final.spef``). Logic cells are all cells of LEF class CORE,
-and taps and fill are counted apart. The first etm column was made with
-the five committed cells. The second was made with the first views of
-``etm_buf_2``, ``etm_conb_1``, ``etm_inv_4`` and ``etm_fill_1`` as well,
-before they were committed, so the platform buffered the ports, ran the
-resizer and filled the rows with ``etm_fill_1``.
+sky130hs platform, each with its own spare group. The routed blocks were
+measured at tt (25 °C, 1.80 V) by ``block/csd_mult/measure.tcl`` in
+OpenROAD, with the parasitics that ORFS extracted (``6_final.spef``). Logic
+cells are all cells of LEF class CORE apart from the spares. The spares
+with their tie, and the taps and fill, are counted apart. The figures are
+those of ``make block-compare``.
 
-==========================  =======  ============  ========
-figure                      etm      etm, 9 cells  sky130hs
-==========================  =======  ============  ========
-logic cells                 45       94            151
-logic cell area (µm²)       2127.47  2519.08       1679.92
-taps and fill               1840     1595          464
-critical path arrival (ns)  11.210   11.016        5.368
-slack at 5 ns (ns)          -7.210   -7.016        -1.368
-critical endpoint           p[21]    p[21]         p[18]
-==========================  =======  ============  ========
+==========================  =======  ========
+figure                      etm      sky130hs
+==========================  =======  ========
+logic cells                 92       153
+logic cell area (µm²)       2458.34  1700.70
+spare cells with their tie  6        6
+taps and fill               1541     446
+critical path arrival (ns)  10.677   5.331
+slack at 5 ns (ns)          -6.677   -1.331
+critical endpoint           p[21]    p[18]
+==========================  =======  ========
 
 The arrival includes the 1 ns input delay. The etm critical path runs from
-x[2] through 22 ``etm_fa_1``, one ``etm_ha_1`` and two ``etm_inv_1`` to
-p[21], because each of the four steps is a ripple and the carry of one
-step feeds the next. On sky130hs, ORFS builds the carries as a Kogge-Stone
-tree of AND-OR cells beside 16 full and 21 half adders (94 cells after
-synthesis), and its resizer then grows the netlist to 151 cells while
-repairing timing. With the nine etm cells the 49 added cells are all
-``etm_buf_2``, 30 port buffers and 19 that the resizer inserted. The ripple
-path is then 0.19 ns faster, and the resizer reports that it cannot repair
-it (RSZ-0062). The etm cell area is 27% larger with five cells and 50%
-larger with nine, and no block meets the 5 ns period. The etm count of taps and fill
-is high in the first column because ``etm_tap_1`` fills the rows there.
+x[2] through a port buffer, an inverted half adder, 21 ``etm_fa_1``, the
+top ``etm_xor2_1`` of the last step and a port buffer to p[21], because
+each of the four steps is a ripple and the carry of one step feeds the
+next. The path enters each later step at an adder's A input (0.64 to
+0.66 ns to COUT) and leaves each earlier step at a SUM output. On sky130hs, ORFS builds
+the carries as a Kogge-Stone tree of AND-OR cells beside 16 full and 21
+half adders (94 cells after synthesis), and its resizer then grows the
+netlist to 153 cells while repairing timing. On etm the 43 ``etm_buf_2``
+are 30 port buffers and 13 that the resizer inserted, and the resizer
+reports that it cannot repair the ripple (RSZ-0062). The etm logic area is 45% larger, and
+neither block meets the 5 ns period. The etm taps and fill outnumber the
+kit's because ``etm_fill_1`` is one site wide.
 
 The global and detailed routers check antennas with the ANTENNAGATEAREA and
 ANTENNADIFFAREA of the cell LEFs, and the last ``make block`` found no net
 or pin violation (ANT-0001, ANT-0002). The library has no antenna diode
 cell, so a violation could not be repaired with one (GRT-0246).
 
-7 Open items
+8 Open items
 ============
 
 * ``make block-access`` runs the pin-access judge of the library on the
-  routed block. It finds 3 of 288 signal pins whose via cut lies 0.05 to
-  0.07 µm outside the pin, all COUT of etm_ha_1, reached on tracks where
-  the L-shaped li1 pin is narrower than a landing. Four nets with one
-  connection and no route are not judged.
-
+  routed block. It finds 3 of 294 signal pins whose via cut lies 0.05 µm
+  outside the pin, all COUT of etm_ha_1, reached on tracks where the
+  L-shaped li1 pin is narrower than a landing. Nets with one connection
+  and no route are not judged.
 * No block meets the 5 ns virtual clock.
-* The ``routed`` check fails while csd_mult has no instance of
-  ``etm_xor2_1``, ``etm_conb_1`` and ``etm_inv_4`` (section 4).
-* The comparison of section 6 was made before the Liberty's power tables
-  were indexed for OpenSTA, so it gives no power figure.
+* The comparison of section 7 gives no power figure, because the block has
+  no simulated workload.

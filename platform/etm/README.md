@@ -35,7 +35,7 @@ ORFS needs a cell for each role in the table below.
 | MIN_BUF | `etm_buf_2` (A, X) |
 | Liberty | `lib/etm_tt_025C_1v80.lib` (tt) |
 
-The internal power tables of the etm Liberty are indexed by input_transition_time, as OpenSTA's power code requires, so ORFS reports its metrics and power and runs clock_tree_synthesis with no change. A first Liberty indexed them by input_net_transition, which OpenSTA refused with STA-0226 in every power calculation. The IR drop of the grid is analysed on met1 with the net voltages that sky130hs uses (VDD 1.8 V, VSS 0 V). For csd_mult, `make block` reported a worst IR drop of 0.62 mV on VDD.
+The internal power tables of the etm Liberty are indexed by input_transition_time, as OpenSTA's power code requires, so ORFS reports its metrics and power and runs clock_tree_synthesis with no change. A first Liberty indexed them by input_net_transition, which OpenSTA refused with STA-0226 in every power calculation. The IR drop of the grid is analysed on met1 with the net voltages that sky130hs uses (VDD 1.8 V, VSS 0 V). For csd_mult with its spare group, `make block` reported a worst IR drop of 0.83 mV on VDD and 0.38 mV on VSS.
 
 ## 4 Routing
 

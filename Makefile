@@ -168,8 +168,9 @@ test: venv
 	$(PYTHON) -m pytest -q
 	@$(STAMP) pytest end
 
-# The pending list is printed whether signoff passes or not.
-signoff: all block
+# The pending list is printed whether signoff passes or not. The routed
+# block's pin access is judged first.
+signoff: all block-access
 	@$(STAMP) signoff start
 	status=0; signoff run signoff/etchmargin.toml || status=$$?; \
 	$(STAMP) signoff end; \

@@ -128,6 +128,8 @@ bench on the mapped netlist              CSD_MULT PASS: 256 of 256 inputs
 mapped cells                             CELLS PASS: 62 instances of 5 cells
 ORFS synthesis of ``a & b`` on etm       ERROR: ABC failed with status 6
 detailed route                           0 violations
+pin access of the routed block           PIN ACCESS PASS: 294 instance signal
+                                         pins judged
 =======================================  =====================================
 
 The routed ``6_final.gds`` is the ``[routed]`` entry of
@@ -154,6 +156,10 @@ command                   what it does
                           from the LEF reader, floorplan or pin placer and on
                           any route violation, then copies ``6_final.odb`` and
                           ``6_final.gds`` to ``build/block/``
+``make block-access``     the pin-access judge of the library on the routed
+                          block, which fails unless every via cut that reaches
+                          a signal pin lies inside the pin (run before signoff
+                          by ``make check``)
 ``make block-compare``    the same RTL and SDC through ORFS on sky130hs, and the
                           table of section 7
 ========================  =====================================================
@@ -219,11 +225,6 @@ cell, so a violation could not be repaired with one (GRT-0246).
 8 Open items
 ============
 
-* ``make block-access`` runs the pin-access judge of the library on the
-  routed block. It finds 3 of 294 signal pins whose via cut lies 0.05 µm
-  outside the pin, all COUT of etm_ha_1, reached on tracks where the
-  L-shaped li1 pin is narrower than a landing. Nets with one connection
-  and no route are not judged.
 * No block meets the 5 ns virtual clock.
 * The comparison of section 7 gives no power figure, because the block has
   no simulated workload.

@@ -33,7 +33,7 @@ li1 rails              0.17 wide, centred on y = 0 and y = 3.33
 rail stitches          mcon 0.17 square on every li1 pin track
 li1 pin tracks         vertical, x = 0.24 + 0.48 k
 met1 tracks            horizontal, y = 0.185 + 0.37 k
-signal pin landings    at least 2 (section 4.3)
+signal pin landings    at least 2, other crossings clear (section 4.3)
 NMOS band              diffusion y from 0.40 to 1.10 (one finger at most 0.70 wide)
 gate contact band      y from 1.10 to 1.85
 gate licon             y from 1.38 to 1.55
@@ -90,18 +90,32 @@ top cell. Every signal pin must hold a whole mcon landing, a 0.17 µm square
 such crossings. The router then has two places to drop its via, each wholly
 inside the pin. An earlier input pin of etm_inv_1 was exactly one cut wide
 and centred 0.03 µm off its track, and the router put its contact on the
-track, partly outside the pin. The rule is enforced when the LEF is written,
-so a cell whose pin misses it fails the build.
+track, partly outside the pin.
 
-The table below gives the landings of every signal pin, as
-``test_landings_table`` in ``tests/test_pins.py`` counts them on freshly
-built GDS and compares them with this table.
+At every other crossing the cut must be clear of the pin, neither
+overlapping nor touching it, and no further distance is asked for. The
+router of the routed csd_mult dropped its via only where the cut overlapped
+the pin, on three COUT pins of etm_ha_1 with the cut 0.05 to 0.07 µm
+outside, and a touching via would join the pin in the same way, because its
+li1 is the cut itself.
+
+Both rules are enforced when the LEF is written, so a cell whose pin misses
+either fails the build, and the message names the pin and the crossings. A
+contact column that covers part of a track is widened over the whole track,
+and a bar between two columns runs between two met1 tracks (Y of etm_inv_4,
+SUM of etm_ha_1), so a pin can hold landings on more than one track.
+
+The table below gives the landings of every signal pin, one row for each
+track, as ``test_landings_table`` in ``tests/test_pins.py`` counts them on
+freshly built GDS and compares them with this table. The two landings of X
+in etm_buf_2 at y = 1.295 and 1.665 µm lie under the met1 of a_n and cannot
+be reached.
 
 ==========  ====  ===========  ========
 cell        pin   track (µm)   landings
 ==========  ====  ===========  ========
 etm_buf_2   A     0.24         4
-etm_buf_2   X     1.68         4
+etm_buf_2   X     1.68         6
 etm_conb_1  HI    0.24         3
 etm_conb_1  LO    1.20         2
 etm_fa_1    A     0.24         4
@@ -111,15 +125,19 @@ etm_fa_1    COUT  11.28        6
 etm_fa_1    SUM   16.08        6
 etm_ha_1    A     0.24         4
 etm_ha_1    B     10.32        4
-etm_ha_1    COUT  8.40         3
-etm_ha_1    SUM   7.44         3
+etm_ha_1    COUT  8.40         6
+etm_ha_1    COUT  8.88         3
+etm_ha_1    SUM   6.48         1
+etm_ha_1    SUM   7.44         6
 etm_inv_1   A     0.24         4
 etm_inv_1   Y     1.20         6
 etm_inv_4   A     0.24         4
+etm_inv_4   Y     1.20         7
+etm_inv_4   Y     2.16         7
 etm_inv_4   Y     3.12         7
 etm_xor2_1  A     0.24         4
 etm_xor2_1  B     8.40         4
-etm_xor2_1  X     6.48         3
+etm_xor2_1  X     6.48         4
 ==========  ====  ===========  ========
 
 The li1 of pin A reaches 0.03 µm left of its gate licon so that the landing
@@ -176,7 +194,8 @@ devices                only nfet_01v8 and pfet_01v8 in the committed CDL
 =====================  ======================================================
 
 The npc band, the rail mcon stitches, the supply labels and the device bands
-are not checked. A bump on the inner side of an li1 rail that reaches
+are not checked. A cut partly on a signal pin is refused when the LEF is
+written (section 4.3), not by this check. A bump on the inner side of an li1 rail that reaches
 neither side edge looks like a source strap and is not caught.
 
 5 Runs

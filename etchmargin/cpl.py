@@ -138,11 +138,18 @@ class Layout:
     def to_power(self, x, y1):
         self.li(x, y1, x + CUT, template.ROW_HEIGHT)
 
-    def on_track(self, x0, x1, rightward=True):
+    def on_track(self, x0, x1):
         """The track whose landing needs the least li1 added to x0..x1."""
         half = MCON / 2
-        tracks = [track for track in self.tracks if rightward or track + half <= x1 + 1e-9]
-        return min(tracks, key=lambda track: max(0.0, x0 - (track - half)) + max(0.0, track + half - x1))
+        return min(self.tracks, key=lambda track: max(0.0, x0 - (track - half)) + max(0.0, track + half - x1))
+
+
+def between_tracks(y):
+    """y span of an li1 bar centred between the landings of the two met1 tracks around y."""
+    half = MCON / 2
+    below = max(track for track in template.met1_tracks() if track + half <= y + 1e-9)
+    y0 = snap(below + half + (template.MET1_TRACK_PITCH - MCON - LI_WIDTH) / 2)
+    return y0, snap(y0 + LI_WIDTH)
 
 
 @dataclasses.dataclass
@@ -336,18 +343,32 @@ def core(layout, output, wide=False):
     layout.wire("G", pass_xq, drain_q, licon_l2, licon_xq)
     layout.wire("P1", licon_bt, drain_bt)
 
-    # output column, with a second NMOS cut where the terminal is wide. The
-    # bar to it is one li1 width tall, so that it holds no landing of its own
-    # off the output's track.
+    # output column, with a second NMOS cut where the terminal is wide
+    # Each contact reaches over the track it covers and the bar to the
+    # second cut runs between two met1 tracks, because every track crossing
+    # of the pin must hold a whole landing or stay clear of it.
     if wide:
         near = snap(gate_xq + length + CUT_TO_GATE)
         layout.terminal(nmos, near)
-        layout.li(near, strap_n[0], drain_x, snap(strap_n[0] + LI_WIDTH))
-    layout.li(drain_x, strap_n[0], drain_x + CUT, strap_p[1])
+        track = layout.on_track(near, near + CUT)
+        layout.li(min(near, snap(track - MCON / 2)), strap_n[0], max(snap(near + CUT), snap(track + MCON / 2)),
+                  strap_n[1])
+        bar = between_tracks(strap_n[0])
+        layout.li(near, bar[0], drain_x + CUT, bar[1])
     track = layout.on_track(drain_x, drain_x + CUT)
     pin_x0 = min(drain_x, snap(track - MCON / 2))
     pin_x1 = max(snap(drain_x + CUT), snap(track + MCON / 2))
-    layout.row.pin(output, pin_x0, strap_p[0], pin_x1, strap_p[1])
+    contact = licon_arm if wide else licon_xq
+    if pin_x0 < contact + CUT + LI_SPACE - 1e-9:
+        # The contact on the left leaves no room for the column on the track
+        # in the gate contact band, so the column steps right of it there.
+        step = snap(track + MCON / 2 + template.GRID)
+        pin_x1 = max(pin_x1, snap(step + LI_WIDTH))
+        layout.li(pin_x0, strap_n[0], pin_x1, strap_n[1])
+        layout.li(step, strap_n[1], pin_x1, strap_p[0])
+        layout.row.pin(output, pin_x0, strap_p[0], pin_x1, strap_p[1])
+    else:
+        layout.row.pin(output, pin_x0, strap_n[0], pin_x1, strap_p[1])
 
     places = dict(channel_x0=gate_bn1, end=end_out, poly_x1=snap(gate_xq + length),
                   li_x1=max(pin_x1, snap(drain_x + CUT)), drain_an=drain_an)

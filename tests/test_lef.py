@@ -14,21 +14,22 @@ INVERTER = ROOT / "cells" / "etm_inv_1" / "spec.toml"
 
 # ---- test cell -------------------------------------------------------------
 
-# A 1.44 by 3.33 inverter outline in nm: rails, a pin on each side that
-# holds three track landings, one loose li1 piece, the wells and one device.
+# A 1.44 by 3.33 inverter outline in nm: rails, pin A with three track
+# landings and pin Y with seven, no cut partly on either, one loose li1
+# piece, the wells and one device.
 # The gate under A is 0.15 by 0.30 and the drain on Y 0.29 by 0.30.
 SHAPES = {
     "areaid.standardc": [(0, 0, 1440, 3330)],
     "met1.drawing":     [(0, -240, 1440, 240), (0, 3090, 1440, 3570)],
     "met1.pin":         [(0, -240, 1440, 240), (0, 3090, 1440, 3570)],
     "li1.drawing":      [(0, -85, 1440, 85), (0, 3245, 1440, 3415),
-                         (150, 900, 480, 1900),
-                         (800, 300, 1300, 1000), (1100, 1000, 1300, 2900),
+                         (150, 830, 480, 1900),
+                         (810, 300, 1300, 1000), (1100, 1000, 1300, 2900),
                          (200, 300, 400, 700)],
-    "li1.pin":          [(150, 900, 480, 1900), (1100, 1800, 1300, 2200)],
+    "li1.pin":          [(150, 830, 480, 1900), (1100, 1800, 1300, 2200)],
     "diff.drawing":     [(420, 500, 1000, 800)],
     "poly.drawing":     [(560, 400, 710, 1300), (150, 1050, 710, 1300)],
-    "licon1.drawing":   [(200, 1100, 370, 1270), (800, 560, 970, 730)],
+    "licon1.drawing":   [(200, 1100, 370, 1270), (810, 560, 980, 730)],
     "nwell.drawing":    [(-190, 1640, 1630, 3520)],
     "pwell.pin":        [(100, 100, 1300, 500)],
 }
@@ -92,13 +93,13 @@ def test_pins(inverter, tmp_path):
     text = lef.text(inverter, draw(tmp_path / "etm_inv_1.gds"))
     assert section(text, "  PIN A\n", "  END A") == "\n".join([
         "  PIN A", "    DIRECTION INPUT ;", "    USE SIGNAL ;", "    ANTENNAGATEAREA 0.045000 ;", "    PORT",
-        "      LAYER li1 ;", "        RECT 0.150 0.900 0.480 1.900 ;", "    END", "  END A"])
+        "      LAYER li1 ;", "        RECT 0.150 0.830 0.480 1.900 ;", "    END", "  END A"])
     output = section(text, "  PIN Y\n", "  END Y")
     assert "DIRECTION OUTPUT ;" in output
     assert "    ANTENNADIFFAREA 0.087000 ;" in output.splitlines()
     assert "ANTENNAGATEAREA" not in output
     assert sorted(re.findall(r"RECT .*;", output)) == [
-        "RECT 0.800 0.300 1.300 1.000 ;", "RECT 1.100 1.000 1.300 2.900 ;"]
+        "RECT 0.810 0.300 1.300 1.000 ;", "RECT 1.100 1.000 1.300 2.900 ;"]
     ground = section(text, "  PIN VGND\n", "  END VGND")
     assert "USE GROUND ;" in ground and "SHAPE ABUTMENT ;" in ground and "DIRECTION INOUT ;" in ground
     assert "      LAYER met1 ;\n        RECT 0.000 -0.240 1.440 0.240 ;" in ground
@@ -145,7 +146,7 @@ def test_numbers():
     ("li1.label",        [("A", 300, 1200), ("Y", 310, 1210)],           "labels", "'A' and 'Y' are on one"),
     ("poly.drawing",     [(150, 1050, 710, 1300)],                       "shapes", "input pin 'A' reaches no gate"),
     ("licon1.drawing",   [(200, 1100, 370, 1270)],                       "shapes", "output pin 'Y' reaches no diffusion"),
-    ("li1.drawing",      [*SHAPES["li1.drawing"][:2], (160, 900, 480, 1900), *SHAPES["li1.drawing"][3:]],
+    ("li1.drawing",      [*SHAPES["li1.drawing"][:2], (160, 830, 480, 1900), *SHAPES["li1.drawing"][3:]],
                                                                           "shapes", "mcon landings on li1 and met1 track crossings: A (0)"),
     ("areaid.standardc", None,                                            "shapes", "areaid.standardc"),
     ("areaid.standardc", [(0, 0, 1445, 3330)],                            "shapes", "expected 0 0 1.440 3.330"),

@@ -48,6 +48,7 @@ def test_column_on_track_holds_two_landings():
     tracks = template.met1_tracks()
     column = landing_column(0.24, tracks[2], tracks[3])
     assert pins.landings([column], 1.44, DBU) == [(0.24, tracks[2]), (0.24, tracks[3])]
+    assert pins.crossings([column], 1.44, DBU)[1] == []
 
 
 @pytest.mark.parametrize("dx", [-GRID, GRID])
@@ -65,12 +66,13 @@ def test_column_one_grid_off_crossing_holds_one(dy):
     assert len(pins.landings([column], 1.44, DBU)) == 1
 
 
-def test_landing_across_two_abutting_rectangles_counts():
+@pytest.mark.parametrize("order", [1, -1])
+def test_landing_across_two_abutting_rectangles_counts(order):
     tracks = template.met1_tracks()
     column = landing_column(0.24, tracks[2], tracks[3])
     lower = kdb.Box(column.left, column.bottom, column.right, nm(tracks[2]))
     upper = kdb.Box(column.left, nm(tracks[2]), column.right, column.top)
-    assert len(pins.landings([lower, upper], 1.44, DBU)) == 2
+    assert pins.crossings([lower, upper][::order], 1.44, DBU) == ([(0.24, tracks[2]), (0.24, tracks[3])], [])
 
 
 @pytest.mark.parametrize("layer, top, words", [
@@ -84,6 +86,97 @@ def test_pin_short_of_landings_fails_the_cell(layer, top, words):
              "Y": [("li1", [landing_column(1.20, tracks[2], tracks[4])])]}
     with pytest.raises(BuildError, match=r"fewer than 2 mcon landings .*" + words):
         pins.check(cell, ports, DBU)
+
+
+# ---- cuts partly on a pin --------------------------------------------------
+
+
+@pytest.mark.parametrize("side, whole, partial", [
+    ("left",   [],     [2, 3]),
+    ("right",  [],     [2, 3]),
+    ("bottom", [3],    [2]),
+    ("top",    [2],    [3]),
+])
+def test_leg_one_grid_inside_a_cut_is_partly_on(side, whole, partial):
+    tracks = template.met1_tracks()
+    column = landing_column(0.72, tracks[2], tracks[3])
+    left, bottom, right, top = column.left, column.bottom, column.right, column.top
+    column = kdb.Box(left + GRID * (side == "left"), bottom + GRID * (side == "bottom"),
+                     right - GRID * (side == "right"), top - GRID * (side == "top"))
+    assert pins.crossings([column], 1.44, DBU) == ([(0.72, tracks[i]) for i in whole],
+                                                   [(0.72, tracks[i]) for i in partial])
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+@pytest.mark.parametrize("gap, partial", [(0, True), (GRID, False)])
+def test_leg_touching_a_cut_is_partly_on_and_one_grid_away_is_clear(side, gap, partial):
+    """A leg beside the 0.72 track, its edge on the cut's edge or one grid away."""
+    tracks = template.met1_tracks()
+    cut = nm(tech.load().rule("ct.1").relaxed)
+    leg = landing_column(0.72, tracks[2], tracks[3]).moved(side * (cut + gap), 0)
+    assert pins.crossings([leg], 1.44, DBU) == ([], [(0.72, tracks[2]), (0.72, tracks[3])] if partial else [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_earlier_cout_of_the_half_adder_is_partly_on_in_either_order(order):
+    """The COUT pin that the routed csd_mult reached with cuts 0.05 and 0.07 um outside."""
+    legs = [kdb.Box(nm(8.265), nm(0.725), nm(8.435), nm(1.300)), kdb.Box(nm(8.265), nm(1.300), nm(8.725), nm(1.630)),
+            kdb.Box(nm(8.725), nm(1.300), nm(8.895), nm(2.935)), kdb.Box(nm(8.315), nm(1.885), nm(8.725), nm(2.935))]
+    whole, partial = pins.crossings(legs[::order], 10.56, DBU)
+    assert whole == [(8.4, 2.035), (8.4, 2.405), (8.4, 2.775)]
+    assert partial == [(8.4, 0.925), (8.4, 1.295), (8.4, 1.665),
+                       (8.88, 1.295), (8.88, 1.665), (8.88, 2.035), (8.88, 2.405), (8.88, 2.775)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_with_a_cut_partly_on_fails_the_cell(order):
+    cell = spec.load(spec.spec_path("etm_inv_1"))
+    tracks = template.met1_tracks()
+    pieces = [landing_column(1.20, tracks[2], tracks[4]), landing_column(0.72, tracks[2], tracks[3]).moved(GRID, 0)]
+    ports = {"A": [("li1", [landing_column(0.24, tracks[2], tracks[4])])], "Y": [("li1", pieces[::order])]}
+    with pytest.raises(BuildError, match=r"touches without lying wholly inside: Y at \(0\.720, 0\.925\), "
+                                         r"\(0\.720, 1\.295\)$"):
+        pins.check(cell, ports, DBU)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_pin_with_a_leg_just_clear_of_a_cut_passes(side):
+    cell = spec.load(spec.spec_path("etm_inv_1"))
+    tracks = template.met1_tracks()
+    cut = nm(tech.load().rule("ct.1").relaxed)
+    leg = landing_column(0.72, tracks[2], tracks[3]).moved(side * (cut + GRID), 0)
+    ports = {"A": [("li1", [landing_column(0.24, tracks[2], tracks[4])])],
+             "Y": [("li1", [landing_column(1.20, tracks[2], tracks[4]), leg])]}
+    pins.check(cell, ports, DBU)
+
+
+def test_short_pin_and_partly_on_pin_are_both_reported():
+    cell = spec.load(spec.spec_path("etm_inv_1"))
+    tracks = template.met1_tracks()
+    ports = {"A": [("li1", [landing_column(0.24, tracks[2], tracks[2])])],
+             "Y": [("li1", [landing_column(1.20, tracks[2], tracks[4]).moved(0, GRID)])]}
+    with pytest.raises(BuildError, match=r": A \(1\)\. .*: Y at \(1\.200, 0\.925\)$"):
+        pins.check(cell, ports, DBU)
+
+
+# ---- inputs -----------------------------------------------------------------
+
+
+def test_pin_missing_from_the_ports_fails():
+    cell = spec.load(spec.spec_path("etm_inv_1"))
+    tracks = template.met1_tracks()
+    with pytest.raises(BuildError, match=r"fewer than 2 mcon landings .*: Y \(0\)$"):
+        pins.check(cell, {"A": [("li1", [landing_column(0.24, tracks[2], tracks[4])])]}, DBU)
+
+
+@pytest.mark.parametrize("shape, dbu, words", [
+    ((0, 0, 170, 170),        DBU, "neither a box nor a polygon"),
+    ("RECT 0 0 0.17 0.17 ;",  DBU, "neither a box nor a polygon"),
+    (kdb.Box(0, 0, 170, 170), 0,   "database unit 0 is not positive"),
+])
+def test_garbled_pin_input_fails(shape, dbu, words):
+    with pytest.raises(BuildError, match=words):
+        pins.crossings([shape], 1.44, dbu)
 
 
 # ---- every cell -------------------------------------------------------------
@@ -103,7 +196,7 @@ def test_every_signal_pin_holds_two_landings(built):
 
 
 def test_landings_table(built):
-    """The landings table of the row template document, against the cells."""
+    """The landings table of the row template document, one row a track, against the cells."""
     text = (ROOT / "doc" / "template.rst").read_text()
     table = text[text.index("cell        pin   track"):]
     documented = {}
@@ -111,22 +204,22 @@ def test_landings_table(built):
         if line.startswith("="):
             break
         cell, pin, track, count = line.split()
-        documented[cell, pin] = (float(track), int(count))
+        documented[cell, pin, float(track)] = int(count)
 
     found = {}
     for name, pin in signal_pins(built):
         cell, _, geometry, ports = built[name]
         points = pins.landings([box for layer, boxes in ports[pin] if layer == "li1" for box in boxes],
                                cell.sites * template.SITE_WIDTH, geometry.dbu)
-        tracks = {x for x, _ in points}
-        assert len(tracks) == 1, (name, pin, tracks)
-        found[name, pin] = (round(tracks.pop(), 3), len(points))
+        for x, _ in points:
+            key = (name, pin, round(x, 3))
+            found[key] = found.get(key, 0) + 1
     assert found == documented
 
 
 @pytest.mark.parametrize("dx", [-GRID, GRID])
 def test_every_signal_pin_one_grid_off_its_track_fails(built, dx):
-    """Each pin cut down to its landing column, then moved one grid off the track."""
+    """Each pin cut down to the column of its most landings, then moved one grid off the track."""
     half = nm(tech.load().rule("ct.1").relaxed) // 2
     for name, pin in signal_pins(built):
         cell, _, geometry, ports = built[name]
@@ -136,7 +229,8 @@ def test_every_signal_pin_one_grid_off_its_track_fails(built, dx):
             if layer == "li1":
                 for box in rectangles:
                     region.insert(box)
-        x = pins.landings(list(region.each()), width, geometry.dbu)[0][0]
+        points = pins.landings(list(region.each()), width, geometry.dbu)
+        x = max(sorted({x for x, _ in points}), key=lambda track: sum(point[0] == track for point in points))
         column = region & kdb.Region(kdb.Box(nm(x) - half, -nm(10), nm(x) + half, nm(10)))
         column = [polygon.bbox() for polygon in column.merged().each()]
         assert len(pins.landings(column, width, geometry.dbu)) >= 2, (name, pin)

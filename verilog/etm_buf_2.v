@@ -35,7 +35,7 @@ module etm_buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.084, 0.088);
+        (A => X) = (0.085, 0.089);
     endspecify
 endmodule
 `endcelldefine

@@ -43,9 +43,9 @@ module etm_ha_1 (
 
     specify
         (A => COUT) = (0.225, 0.176);
-        (B => COUT) = (0.200, 0.152);
+        (B => COUT) = (0.199, 0.152);
         (A => SUM) = (0.281, 0.313);
-        (B => SUM) = (0.282, 0.325);
+        (B => SUM) = (0.283, 0.325);
     endspecify
 endmodule
 `endcelldefine

@@ -77,17 +77,16 @@ def draw(spec):
         row.rect("li1.drawing", x0, y0, x1, template.ROW_HEIGHT)
 
     # output column
-    # The column is widened onto the track beside the two straps only, so
-    # that the met1 jumper crossing the gate contact band covers no landing.
+    # The column is widened onto its track over its whole height, because a
+    # cut on that track must lie wholly on the pin or clear of it. The two
+    # landings under the met1 jumper are not reachable.
     drain_x0, drain_x1 = terminals_n[2][:2]
     track = min(tracks, key=lambda value: abs(value - (drain_x0 + drain_x1) / 2))
-    row.pin("X", drain_x0, terminals_n[2][2], drain_x1, terminals_p[2][3])
-    for terminal in (terminals_n[2], terminals_p[2]):
-        row.rect("li1.drawing", min(drain_x0, track - landing), terminal[2],
-                 max(drain_x1, track + landing), terminal[3])
+    pin_x0, pin_x1 = min(drain_x0, track - landing), max(drain_x1, track + landing)
+    row.pin("X", pin_x0, terminals_n[2][2], pin_x1, terminals_p[2][3])
 
     # a_n gate contact past the output column
-    inner_x0 = snap(drain_x1 + rule("li.3"))
+    inner_x0 = snap(pin_x1 + rule("li.3"))
     row.rect("licon1.drawing", inner_x0, licon_y0, inner_x0 + cut, licon_y1)
     row.rect("poly.drawing", gates[1][0], poly_y0, inner_x0 + cut + rule("licon.8"), poly_y1)
     row.rect("li1.drawing", inner_x0, licon_y0 - rule("li.5"), inner_x0 + cut, licon_y1 + rule("li.5"))

@@ -49,14 +49,16 @@ def carry(layout, places):
     layout.li(licon, PAD_Y[0], licon + CUT, snap(layout.levels["P2"] + MCON))
     layout.wire("P2", places["drain_an"], licon)
 
-    # COUT from the NMOS middle over the b_n gate to the PMOS end
-    layout.li(middle, strap_n[0], middle + CUT, PAD_Y[1])
-    layout.li(middle, PAD_Y[0], last + CUT, PAD_Y[1])
-    layout.li(last, PAD_Y[0], last + CUT, strap_p[1])
-
-    # The pin widens toward the NOR, because the b_n contact follows on the right.
-    track = layout.on_track(last, last + CUT, rightward=False)
-    pin_x0 = min(last, snap(track - MCON / 2))
+    # COUT rises from the NMOS middle and crosses to the PMOS end over the
+    # PMOS straps. Each contact reaches over the track it covers, so that
+    # every track crossing of the pin holds a whole landing or stays clear.
+    rise = layout.on_track(middle, middle + CUT)
+    rise_x0 = min(middle, snap(rise - MCON / 2))
+    rise_x1 = max(snap(middle + CUT), snap(rise + MCON / 2))
+    layout.li(rise_x0, strap_n[0], rise_x1, strap_p[0])
+    track = layout.on_track(last, last + CUT)
     pin_x1 = max(snap(last + CUT), snap(track + MCON / 2))
-    layout.row.pin("COUT", pin_x0, strap_p[0], pin_x1, strap_p[1])
-    return dict(end=end, poly_x1=snap(gate_bn + length), li_x1=pin_x1)
+    layout.row.pin("COUT", rise_x0, strap_p[0], pin_x1, strap_p[1])
+
+    # Only the rise reaches into the gate contact band, where the b_n contact follows.
+    return dict(end=end, poly_x1=snap(gate_bn + length), li_x1=rise_x1)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from etchmargin import pcells, template
+from etchmargin.errors import BuildError
 from etchmargin.pcells import rule, snap
 
 
@@ -26,7 +27,16 @@ def draw(spec):
     row.pin("A", pin_x0, met1[2] - half_pitch, pin_x1, met1[5] + half_pitch)
 
     # devices
+    # The strips start as close to pin A as li.3 allows and move right until
+    # every drain column can reach over the track it covers, with li.3 to
+    # the sources beside it. A cut on a track must lie wholly on Y or clear
+    # of it, and the drain pitch is shorter than the track pitch.
     offset = snap(pin_x1 + rule("li.3") - nmos_shape.terminals[0].x0)
+    highest = snap(width - rule("difftap.3") / 2 - max(nmos_shape.width, pmos_shape.width))
+    while not drains_fit(pmos_shape, offset, tracks):
+        offset = snap(offset + template.GRID)
+        if offset > highest + 1e-9:
+            raise BuildError(f"{spec.name}: no place of the strips lets each drain reach over its track", spec.path)
     nmos_y = snap(template.NMOS_BAND[1] - nmos_shape.w)
     pmos_y = template.PMOS_BAND[0]
     row.place(nmos, offset, nmos_y)
@@ -62,12 +72,38 @@ def draw(spec):
     bar_y1 = snap(bar_y0 + rule("li.1"))
     for index, terminal in enumerate(drains_p):
         bottom = nmos_y + drains_n[index].y0 if index < len(drains_n) else bar_y0
-        row.rect("li1.drawing", offset + terminal.x0, bottom, offset + terminal.x1, pmos_y + terminal.y1)
+        x0, x1 = reach(offset + terminal.x0, offset + terminal.x1, tracks)
+        row.rect("li1.drawing", x0, bottom, x1, pmos_y + terminal.y1)
     row.rect("li1.drawing", offset + drains_p[0].x0, bar_y0, offset + drains_p[-1].x1, bar_y1)
 
     # output column on the last track
     # The NMOS strip ends short of it, so the column runs down through the
     # NMOS band to the second met1 track.
     last = drains_p[-1]
-    row.pin("Y", offset + last.x0, met1[1] - landing, tracks[-1] + landing, pmos_y + last.y1)
+    x0, x1 = reach(offset + last.x0, tracks[-1] + landing, tracks)
+    row.pin("Y", x0, met1[1] - landing, x1, pmos_y + last.y1)
     return row.component
+
+
+def reach(x0, x1, tracks):
+    """x span of a column widened over every track landing that it touches."""
+    landing = rule("ct.1") / 2
+    for track in tracks:
+        if x0 <= track + landing + 1e-9 and track - landing <= x1 + 1e-9:
+            x0, x1 = min(x0, snap(track - landing)), max(x1, snap(track + landing))
+    return x0, x1
+
+
+def drains_fit(shape, offset, tracks):
+    """Whether each drain column, widened by reach, keeps li.3 from the sources beside it."""
+    space = rule("li.3")
+    terminals = [(offset + item.x0, offset + item.x1) for item in shape.terminals]
+    for index in range(1, len(terminals), 2):
+        x0, x1 = reach(*terminals[index], tracks)
+        if index == len(terminals) - 1:
+            x0, x1 = reach(x0, max(x1, tracks[-1] + rule("ct.1") / 2), tracks)
+        if terminals[index - 1][1] + space > x0 + 1e-9:
+            return False
+        if index + 1 < len(terminals) and x1 + space > terminals[index + 1][0] + 1e-9:
+            return False
+    return True

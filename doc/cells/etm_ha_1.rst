@@ -65,11 +65,32 @@ half the pull-up of etm_inv_1, so COUT rises more slowly than SUM.
 
 The cell is 22 sites wide (10.56 µm). It repeats the arrangement of
 etm_xor2_1 and adds the NOR of COUT. Pin A is on the first track
-(x = 0.24 µm), pin B on the last (10.32 µm), SUM on the track at 7.44 µm and
-COUT at 8.40 µm, each holding three or four landings. To let a_n pass under
-SUM, the NMOS drain of SUM is 0.90 µm long, which gives SUM a drain area of
-1.386 µm² against 0.462 µm² for X of etm_xor2_1 and adds to its output
-capacitance. The cell is extracted with wire resistance, as etm_xor2_1 is.
+(x = 0.24 µm) and pin B on the last (10.32 µm), each holding four landings.
+To let a_n pass under SUM, the NMOS drain of SUM is 0.90 µm long, which
+gives SUM a drain area of 1.386 µm² against 0.462 µm² for X of etm_xor2_1
+and adds to its output capacitance. The cell is extracted with wire
+resistance, as etm_xor2_1 is.
+
+No mcon cut on a track crossing lies partly on SUM or COUT (row template
+document, section 4.3), so each contact of the two pins is widened over the
+track it covers. The pins are given below in µm.
+
+=====  ==========================================================  =========================
+pin    li1                                                         landings
+=====  ==========================================================  =========================
+SUM    column x 7.205 to 7.525 from the NMOS to the PMOS strap,    6 at x = 7.44,
+       second NMOS contact x 6.395 to 6.675, bar y 0.655 to 0.825  1 at x = 6.48, y = 0.925
+COUT   column x 8.265 to 8.485 from the NMOS middle contact up,    6 at x = 8.40,
+       PMOS strap x 8.265 to 8.965 over the series PMOS drain      3 at x = 8.88
+=====  ==========================================================  =========================
+
+COUT rises from the drain between the two NMOS on the 8.40 µm track and
+crosses to the drain of the series PMOS over the PMOS band only, so nothing
+of COUT lies on the 8.88 µm track in the gate contact band. An earlier COUT
+was an L of 0.17 µm legs that ran over the gate contact band to the PMOS
+drain, and the router of the routed csd_mult reached it on both tracks with
+cuts 0.05 to 0.07 µm outside the pin. The NMOS bar of SUM runs between the
+met1 tracks at y = 0.555 and 0.925 µm.
 
 4 Restore proof
 ===============

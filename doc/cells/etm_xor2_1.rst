@@ -86,9 +86,12 @@ gate contact band. At the relaxed rules each gate contact takes 0.54 µm of
 width, and the netlist forces three separate NMOS diffusion strips and four
 PMOS strips, which together set the width. Pin A is on the first track
 (x = 0.24 µm), pin B on the last (8.40 µm) and X on the track at 6.48 µm,
-each holding three or four landings. X runs the full height of the cell, so
-nothing on li1 or met1 crosses it, and b_n passes under the NMOS band on a
-poly line from the B buffer to its gates. Short met1 wires join the
+each holding four landings. X runs the full height of the cell, so nothing
+on li1 or met1 crosses it, and b_n passes under the NMOS band on a poly line
+from the B buffer to its gates. In the gate contact band X steps right to
+x = 6.57 µm, clear of its track, because the x_q contact on its left leaves
+no room for a whole landing there and no cut may lie partly on a pin (row
+template document, section 4.3). Short met1 wires join the
 complement and true rails across the cell and are OBS in the LEF.
 
 The b_n poly line is several µm long, so the cell is extracted with wire

@@ -143,12 +143,13 @@ include benches/review/review.mk
 
 # ---- own checks -------------------------------------------------------------
 
-# Both runs report before the target fails, so one fault does not hide the
-# other.
+# Every run reports before the target fails, so one fault does not hide
+# another.
 check-relaxed: venv layout
 	@$(STAMP) relaxed start
 	status=0; $(PYTHON) -m etchmargin.relaxed || status=1; \
-	$(PYTHON) -m etchmargin.relaxed --abutted || status=1; exit $$status
+	$(PYTHON) -m etchmargin.relaxed --abutted || status=1; \
+	$(PYTHON) -m etchmargin.relaxed --stacked || status=1; exit $$status
 	@$(STAMP) relaxed end
 
 check-contacts: venv layout

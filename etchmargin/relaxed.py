@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from etchmargin import ROOT, gds, spec as cellspec, tech
+from etchmargin import ROOT, gds, spec as cellspec, tech, template
 from etchmargin.errors import BuildError
 from etchmargin.output import replace_from, temporary_beside, write_text
 
@@ -350,6 +350,8 @@ class Job:
     database:   Path
     report:     Path
     violations: list | None = None
+    placements: tuple = ()
+    origin:     tuple | None = None
 
 
 def read_layout(path, kit=None):
@@ -402,6 +404,25 @@ def outline(path, kit=None):
     return Outline(Path(path).stem, layout, top, region.bbox())
 
 
+def copy_flat(source, trans, layout, top):
+    """Every shape of a cell, transformed, into one flat top cell."""
+    for index in source.layout.layer_indexes():
+        target_index = layout.layer(source.layout.get_info(index))
+        shapes = source.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            top.shapes(target_index).insert(shapes.shape(), kdb.ICplxTrans(trans) * shapes.trans())
+            shapes.next()
+
+
+def write_layout(layout, target):
+    temporary = temporary_beside(target, ".gds")
+    try:
+        layout.write(str(temporary))
+        replace_from(temporary, target)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
 MIRROR = kdb.Trans(kdb.Trans.M90)
 
 # Left mirrored, right mirrored. Mirroring both is the mirror image of the
@@ -434,20 +455,9 @@ def abut(left, right, left_mirrored, right_mirrored, target):
     layout = kdb.Layout()
     layout.dbu = left.layout.dbu
     top = layout.create_cell(name)
-    for side, trans in ((left, left_trans), (right, right_trans)):
-        for index in side.layout.layer_indexes():
-            target_index = layout.layer(side.layout.get_info(index))
-            shapes = side.cell.begin_shapes_rec(index)
-            while not shapes.at_end():
-                top.shapes(target_index).insert(shapes.shape(), kdb.ICplxTrans(trans) * shapes.trans())
-                shapes.next()
-
-    temporary = temporary_beside(target, ".gds")
-    try:
-        layout.write(str(temporary))
-        replace_from(temporary, target)
-    finally:
-        temporary.unlink(missing_ok=True)
+    copy_flat(left, left_trans, layout, top)
+    copy_flat(right, right_trans, layout, top)
+    write_layout(layout, target)
     return name
 
 
@@ -462,6 +472,123 @@ def pair_jobs(outlines, folder):
                 abut(left, right, left_mirrored, right_mirrored, gds)
                 jobs.append(Job(name, gds, name, gds.with_suffix(".lyrdb"), gds.with_suffix(".rpt")))
     return jobs
+
+
+# ---- stacked pairs ---------------------------------------------------------
+
+
+FLIP = kdb.Trans(kdb.Trans.M0)
+
+# shared rail: (lower cell flipped about x, upper cell flipped about x)
+RAILS = {
+    "vpwr": (False, True),
+    "vgnd": (True,  False),
+}
+
+
+@dataclass(frozen=True)
+class Placement:
+    name:   str
+    origin: tuple
+    left:   float
+    right:  float
+
+
+def placed_at(side, flipped, x, y):
+    """Transformation that puts a cell's boundary, flipped about x or not, with its lower left corner at x, y."""
+    trans = FLIP if flipped else kdb.Trans()
+    box = side.boundary.transformed(trans)
+    return kdb.Trans(x - box.left, y - box.bottom) * trans
+
+
+# Near a shared rail a cell holds its rails, the rail mcon on the site pitch,
+# and well and implant bands along its whole width. A device shape nearer
+# the rail than half its spacing meets its own mirror image when the cell is
+# stacked on itself with the edges aligned. A sideways offset changes where
+# the side edges fall, past which nwell and implants reach, so the cells are
+# placed with left edges together, with right edges together, and with each
+# left edge over the other cell by half the narrower cell. Cells that would
+# meet at a corner only are not placed, because a filled row puts a third
+# cell on the rail beside them. A pair reflected about the shared rail is
+# the same pair with lower and upper swapped and the offset negated, so each
+# unordered pair is stacked once.
+def offsets(lower, upper, site):
+    """Offsets in database units of the upper cell's left edge from the lower cell's."""
+    lower_width, upper_width = lower.boundary.width(), upper.boundary.width()
+    shift = max(1, min(lower_width, upper_width) // site // 2) * site
+    chosen = []
+    for offset in (0, lower_width - upper_width, shift, -shift):
+        shared = min(lower_width, offset + upper_width) - max(0, offset)
+        if shared > 0 and offset not in chosen:
+            chosen.append(offset)
+    return chosen
+
+
+def stack(lower, upper, target, gap):
+    """Write every placement of a stacked pair in one flat top cell, GAP database units apart."""
+    if lower.layout.dbu != upper.layout.dbu:
+        raise BuildError(f"{lower.name} and {upper.name} differ in database unit")
+    if lower.boundary.height() != upper.boundary.height():
+        raise BuildError(f"{lower.name} and {upper.name} differ in height, so they do not share a rail")
+    dbu = lower.layout.dbu
+    height = lower.boundary.height()
+    site = round(template.SITE_WIDTH / dbu)
+
+    name = f"{lower.name}__{upper.name}"
+    layout = kdb.Layout()
+    layout.dbu = dbu
+    top = layout.create_cell(name)
+    placements = []
+    start = 0
+    for rail, (lower_flipped, upper_flipped) in RAILS.items():
+        for offset in offsets(lower, upper, site):
+            lower_trans = placed_at(lower, lower_flipped, 0, 0)
+            upper_trans = placed_at(upper, upper_flipped, offset, height)
+            extent = lower.cell.bbox().transformed(lower_trans) + upper.cell.bbox().transformed(upper_trans)
+            shift = kdb.Trans(start - extent.left, 0)
+            copy_flat(lower, shift * lower_trans, layout, top)
+            copy_flat(upper, shift * upper_trans, layout, top)
+            placements.append(Placement(f"{name}__{rail}_{um(offset * dbu)}", (round(shift.disp.x * dbu, 4), 0.0),
+                                        round(start * dbu, 4), round((start + extent.width()) * dbu, 4)))
+            start += extent.width() + gap
+
+    write_layout(layout, target)
+    return name, tuple(placements)
+
+
+# Placements stand apart by twice the longest length rule of the table, so
+# that no check reaches from one to the next.
+def stacked_jobs(outlines, folder, kit=None):
+    """One job for every unordered pair of cells, holding each stacked placement of it."""
+    kit = kit or tech.load()
+    reach = max(rule.relaxed for rule in kit.rules.values() if rule.unit == "um")
+    jobs = []
+    for index, lower in enumerate(outlines):
+        for upper in outlines[index:]:
+            gds = Path(folder) / f"{lower.name}__{upper.name}.gds"
+            name, placements = stack(lower, upper, gds, round(2 * reach / lower.layout.dbu))
+            jobs.append(Job(name, gds, name, gds.with_suffix(".lyrdb"), gds.with_suffix(".rpt"),
+                            placements=placements))
+    return jobs
+
+
+def unstack(job):
+    """One job for each placement of a checked pair, its places taken from the lower cell's corner."""
+    found = {placement.name: [] for placement in job.placements}
+    for violation in job.violations:
+        middle = (violation.x0 + violation.x1) / 2
+        placement = next((placement for placement in job.placements
+                          if placement.left <= middle <= placement.right), None)
+        if placement is None:
+            raise BuildError(f"{violation.rule} at x {um(middle)} um lies in no placement",
+                             cellspec.shown(job.database))
+        x, y = placement.origin
+        found[placement.name].append(Violation(violation.rule,
+                                               round(violation.x0 - x, 4), round(violation.y0 - y, 4),
+                                               round(violation.x1 - x, 4), round(violation.y1 - y, 4)))
+    return [Job(placement.name, job.gds, job.cell, job.database, job.report.with_name(f"{placement.name}.rpt"),
+                found[placement.name], origin=placement.origin)
+            for placement in job.placements]
 
 
 # ---- running ---------------------------------------------------------------
@@ -619,6 +746,8 @@ def report_text(job, deck, rule_count):
     lines = [report_title(job.name), "",
              f"gds         {cellspec.shown(job.gds)}",
              f"cell        {job.cell}",
+             *([f"origin      {um(job.origin[0])}, {um(job.origin[1])} µm (lower cell corner, places are from here)"]
+               if job.origin is not None else []),
              f"deck        {cellspec.shown(deck)}",
              f"rules       {rule_count}",
              f"violations  {len(job.violations)}"]
@@ -659,8 +788,11 @@ def not_checked(name, error, report):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Check cell layouts at the relaxed rule values.")
     parser.add_argument("gds", nargs="*", type=Path, help="cell GDS (default build/gds/CELL.gds of every cell)")
-    parser.add_argument("--abutted", action="store_true",
-                        help="check every ordered pair of the cells abutted side by side instead of each cell")
+    pairs = parser.add_mutually_exclusive_group()
+    pairs.add_argument("--abutted", action="store_true",
+                       help="check every ordered pair of the cells abutted side by side instead of each cell")
+    pairs.add_argument("--stacked", action="store_true",
+                       help="check every pair of the cells stacked in rows that share a rail instead of each cell")
     parser.add_argument("--reports", type=Path, default=REPORTS, help="report folder (default build/checks/relaxed)")
     parser.add_argument("--table", type=Path, help="relaxed rule table (default rules/relaxed_rules.csv)")
     options = parser.parse_args(arguments)
@@ -680,18 +812,29 @@ def main(arguments=None):
         print(f"{NAME.upper()} FAIL")
         return 1
 
-    folder = options.reports / "abutted" if options.abutted else options.reports
+    if options.abutted:
+        folder = options.reports / "abutted"
+    elif options.stacked:
+        folder = options.reports / "stacked"
+    else:
+        folder = options.reports
+    paired = options.abutted or options.stacked
     passed = True
     loaded = []
     for path, label in zip(inputs, labels):
         try:
-            loaded.append(outline(path, kit) if options.abutted else cell_job(path, folder, kit))
+            loaded.append(outline(path, kit) if paired else cell_job(path, folder, kit))
         except BuildError as error:
             not_checked(label, error, folder / f"{label}.rpt")
             passed = False
 
     try:
-        jobs = pair_jobs(loaded, folder) if options.abutted else loaded
+        if options.abutted:
+            jobs = pair_jobs(loaded, folder)
+        elif options.stacked:
+            jobs = stacked_jobs(loaded, folder, kit)
+        else:
+            jobs = loaded
     except BuildError as error:
         print(f"{NAME}: {error}", file=sys.stderr)
         print(f"{NAME.upper()} FAIL")
@@ -704,6 +847,14 @@ def main(arguments=None):
             not_checked(job.name, error, job.report)
         print(f"{NAME.upper()} FAIL")
         return 1
+
+    if options.stacked:
+        try:
+            jobs = [placement for job in jobs for placement in unstack(job)]
+        except BuildError as error:
+            print(f"{NAME}: {error}", file=sys.stderr)
+            print(f"{NAME.upper()} FAIL")
+            return 1
 
     for job in jobs:
         write_text(job.report, report_text(job, deck, len(rules)))

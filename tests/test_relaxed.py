@@ -841,6 +841,132 @@ def test_pair_of_cells_without_boundary_fails(tmp_path):
         relaxed.outline(gds)
 
 
+# ---- stacked pairs ---------------------------------------------------------
+
+
+def rail_cell(path, name, gap):
+    """A two-site cell whose li1 pieces keep GAP to its top and bottom edges."""
+    kit = tech.load()
+    out = kdb.Layout()
+    out.dbu = 0.001
+    top = out.create_cell(name)
+    width = template.SITE_WIDTH * 2
+    height = template.ROW_HEIGHT
+    top.shapes(out.layer(*kit.layer("areaid.standardc"))).insert(kdb.DBox(0, 0, width, height))
+    li1 = out.layer(*kit.layer("li1.drawing"))
+    top.shapes(li1).insert(kdb.DBox(0.1, gap, 0.27, gap + 0.5))
+    top.shapes(li1).insert(kdb.DBox(0.1, height - gap - 0.5, 0.27, height - gap))
+    out.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def stacked(built, deck, tmp_path_factory):
+    """Every placement of the built cells and of the rail cells stacked, in one run."""
+    jobs, _ = built
+    folder = tmp_path_factory.mktemp("stacked")
+    outlines = [relaxed.outline(jobs[cell].gds) for cell in CELLS]
+    half = relaxed_value("li.3") / 2
+    rails = [relaxed.outline(rail_cell(folder / f"{name}.gds", name, gap))
+             for name, gap in (("etm_rail_half", half), ("etm_rail_inside", half - GRID))]
+    pairs = relaxed.stacked_jobs(outlines, folder / "cells") + relaxed.stacked_jobs(rails, folder / "rails")
+    relaxed.run(pairs, deck)
+    return {placement.name: placement for job in pairs for placement in relaxed.unstack(job)}
+
+
+def test_every_stacked_placement_is_made(stacked):
+    cells = [name for name in stacked if not name.startswith("etm_rail")]
+    assert len(cells) == 14
+    for name in ("etm_inv_1__etm_inv_1__vpwr_-0.48", "etm_inv_1__etm_tap_1__vgnd_0.96",
+                 "etm_inv_1__etm_tap_1__vpwr_0.48", "etm_tap_1__etm_tap_1__vgnd_0"):
+        assert name in cells
+    # A tap one site left of the inverter would meet it at a corner only.
+    assert "etm_inv_1__etm_tap_1__vpwr_-0.48" not in cells
+
+
+def test_real_stacked_pairs_pass(stacked):
+    assert {name: job.violations for name, job in stacked.items()
+            if not name.startswith("etm_rail") and job.violations} == {}
+
+
+def test_stacked_half_spacing_passes(stacked):
+    assert {name: job.violations for name, job in stacked.items()
+            if name.startswith("etm_rail_half__etm_rail_half") and job.violations} == {}
+
+
+def test_stacked_one_grid_past_spacing_fails_across_the_rail(stacked):
+    failed = {name: job.violations for name, job in stacked.items()
+              if name.startswith("etm_rail_half__etm_rail_inside") and job.violations}
+    assert sorted(failed) == ["etm_rail_half__etm_rail_inside__vgnd_0", "etm_rail_half__etm_rail_inside__vpwr_0"]
+    for violations in failed.values():
+        (violation,) = violations
+        assert violation.rule == "li.3"
+        assert violation.y0 < template.ROW_HEIGHT < violation.y1
+        assert round(violation.y1 - violation.y0, 4) == round(relaxed_value("li.3") - GRID, 4)
+
+
+def test_stacked_cells_share_the_rail(stacked):
+    kit = tech.load()
+    for rail, nwells in (("vpwr", [(1.64, 5.02)]), ("vgnd", [(-0.19, 1.69), (4.97, 6.85)])):
+        job = stacked[f"etm_inv_1__etm_tap_1__{rail}_0.48"]
+        out = kdb.Layout()
+        out.read(str(job.gds))
+        top = out.cell(job.cell)
+        x, y = job.origin
+        window = kdb.Region(kdb.DBox(x - 1, y - 1, x + 2.5, y + 8).to_itype(out.dbu))
+
+        def boxes(layer, merged):
+            region = kdb.Region(top.begin_shapes_rec(out.find_layer(*kit.layer(layer))))
+            found = (region.merged() if merged else region) & window
+            return sorted(tuple(round(value - shift, 4) for value, shift in
+                                zip((box.left, box.bottom, box.right, box.top), (x, y, x, y)))
+                          for box in (polygon.bbox().to_dtype(out.dbu) for polygon in found.each()))
+
+        assert boxes("areaid.standardc", merged=False) == [(0, 0, 1.44, 3.33), (0.48, 3.33, 0.96, 6.66)]
+        assert [(bottom, top_edge) for _, bottom, _, top_edge in boxes("nwell.drawing", merged=True)] == nwells
+
+
+def test_stacked_command_writes_a_report_per_placement(tmp_path, capsys):
+    half = relaxed_value("li.3") / 2
+    inputs = [str(rail_cell(tmp_path / f"{name}.gds", name, gap))
+              for name, gap in (("etm_rail_half", half), ("etm_rail_inside", half - GRID))]
+    status = relaxed.main(["--stacked", *inputs, "--reports", str(tmp_path / "reports")])
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 1
+    assert len(lines) == 3 * 6 + 1
+    assert [line for line in lines if not line.endswith(": 0 violations")] == [
+        "etm_rail_half__etm_rail_inside__vpwr_0: 1 violation",
+        "etm_rail_half__etm_rail_inside__vgnd_0: 1 violation",
+        "etm_rail_inside__etm_rail_inside__vpwr_0: 1 violation",
+        "etm_rail_inside__etm_rail_inside__vgnd_0: 1 violation",
+        "RELAXED FAIL"]
+    report = (tmp_path / "reports" / "stacked" / "etm_rail_half__etm_rail_inside__vpwr_0.rpt").read_text()
+    assert "cell        etm_rail_half__etm_rail_inside" in report
+    assert "lower cell corner" in report
+    assert [line.split() for line in report.splitlines() if line.startswith("li.3")] == [
+        ["li.3", "1"], ["li.3", "0.1", "3.235", "0.27", "3.42"]]
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda path: path, "GDS not found"),
+    (lambda path: garbled_gds(path), "cannot read GDS"),
+])
+def test_stacked_bad_input_is_not_checked(tmp_path, capsys, make, words):
+    gds = make(tmp_path / "etm_inv_1.gds")
+    status = relaxed.main(["--stacked", str(gds), "--reports", str(tmp_path / "reports")])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.out.splitlines() == ["etm_inv_1: not checked", "RELAXED FAIL"]
+    assert words in captured.err
+    assert "not checked" in (tmp_path / "reports" / "stacked" / "etm_inv_1.rpt").read_text()
+
+
+def test_abutted_and_stacked_are_not_taken_together(capsys):
+    with pytest.raises(SystemExit):
+        relaxed.main(["--abutted", "--stacked"])
+    assert "not allowed with" in capsys.readouterr().err
+
+
 # ---- command ---------------------------------------------------------------
 
 

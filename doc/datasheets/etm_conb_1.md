@@ -71,7 +71,21 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 ## 6. Restore proof
 
-The restore proof figures are not available. No signoff run has written build/signoff/etchmargin/spec/values.csv, which would hold them.
+The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_conb_1, one line for each condition. Mismatch samples at one condition share a line. The limit is the row's own, and signoff's report.json holds the verdict.
+
+| Row                          | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
+|------------------------------|------------------|-----------|--------|------------|------------|------|---------|
+| conb_hi_powerup              | at most 0.01 VDD | tt        | 1      | 7.9737e-08 | 7.9737e-08 | VDD  | layout  |
+| conb_hi_powerup              | at most 0.01 VDD | ss        | 1      | 1.3895e-07 | 1.3895e-07 | VDD  | layout  |
+| conb_hi_powerup_mismatch     | at most 0.01 VDD | tt        | 30     | 6.8926e-08 | 9.416e-08  | VDD  | layout  |
+| conb_lo_powerup              | at most 0.01 VDD | tt        | 1      | 3.0294e-08 | 3.0294e-08 | VDD  | layout  |
+| conb_lo_powerup              | at most 0.01 VDD | ss        | 1      | 3.8004e-08 | 3.8004e-08 | VDD  | layout  |
+| conb_lo_powerup_mismatch     | at most 0.01 VDD | tt        | 30     | 2.2856e-08 | 6.3457e-08 | VDD  | layout  |
+| conb_powerup_settle          | at most 10 ns    | tt        | 1      | 2.4127     | 2.4127     | ns   | layout  |
+| conb_powerup_settle          | at most 10 ns    | ss        | 1      | 4.3218     | 4.3218     | ns   | layout  |
+| conb_powerup_settle_mismatch | at most 10 ns    | tt        | 30     | 1.6323     | 3.7029     | ns   | layout  |
+
+Source: signoff run signoff/etchmargin.toml, spec/values.csv.
 
 ## 7. Layout
 

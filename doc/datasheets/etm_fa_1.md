@@ -160,7 +160,28 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 ## 6. Restore proof
 
-The restore proof figures are not available. No signoff run has written build/signoff/etchmargin/spec/values.csv, which would hold them.
+The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_fa_1, one line for each condition. Mismatch samples at one condition share a line. The limit is the row's own, and signoff's report.json holds the verdict.
+
+| Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
+|-------------------------|------------------|-----------|--------|------------|------------|------|---------|
+| fa_sum_settle           | at most 0.1 VDD  | tt        | 1      | 6.9374e-07 | 6.9374e-07 | VDD  | layout  |
+| fa_sum_settle           | at most 0.1 VDD  | ss        | 1      | 1.5959e-05 | 1.5959e-05 | VDD  | layout  |
+| fa_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 5.0041e-07 | 1.0849e-06 | VDD  | layout  |
+| fa_cout_settle          | at most 0.1 VDD  | tt        | 1      | 7.893e-07  | 7.893e-07  | VDD  | layout  |
+| fa_cout_settle          | at most 0.1 VDD  | ss        | 1      | 2.4858e-05 | 2.4858e-05 | VDD  | layout  |
+| fa_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 5.6918e-07 | 1.2995e-06 | VDD  | layout  |
+| fa_static               | at most 1e-09 A  | tt        | 1      | 4.5114e-11 | 4.5114e-11 | A    | layout  |
+| fa_static               | at most 1e-09 A  | ss        | 1      | 2.7217e-10 | 2.7217e-10 | A    | layout  |
+| fa_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4903     | 0.4903     | VDD  | layout  |
+| fa_sum_nm_low           | at least 0.3 VDD | ss        | 1      | 0.5297     | 0.5297     | VDD  | layout  |
+| fa_sum_nm_high          | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD  | layout  |
+| fa_sum_nm_high          | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD  | layout  |
+| fa_cout_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4903     | 0.4903     | VDD  | layout  |
+| fa_cout_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5297     | 0.5297     | VDD  | layout  |
+| fa_cout_nm_high         | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD  | layout  |
+| fa_cout_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD  | layout  |
+
+Source: signoff run signoff/etchmargin.toml, spec/values.csv.
 
 ## 7. Layout
 

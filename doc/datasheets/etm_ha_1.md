@@ -32,7 +32,7 @@ The pins are listed in subcircuit order. Capacitance is the Liberty pin capacita
 | Pin  | Direction | Use    | Capacitance tt (pF) | Capacitance ss (pF) |
 |------|-----------|--------|---------------------|---------------------|
 | A    | input     | signal | 0.002735            | 0.002701            |
-| B    | input     | signal | 0.002534            | 0.002502            |
+| B    | input     | signal | 0.002529            | 0.002496            |
 | VGND | inout     | ground |                     |                     |
 | VNB  | inout     | ground |                     |                     |
 | VPB  | inout     | power  |                     |                     |
@@ -65,14 +65,14 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 
 | Arc       | Sense          | Corner | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) | Internal energy (pJ) |
 |-----------|----------------|--------|-----------------|-----------------|----------------------|----------------------|----------------------|
-| A to COUT | positive unate | tt     | 0.2576          | 0.2102          | 0.1669               | 0.09315              | 0.08999              |
-| A to COUT | positive unate | ss     | 0.3580          | 0.2929          | 0.2300               | 0.1492               | 0.07386              |
-| B to COUT | positive unate | tt     | 0.2321          | 0.1869          | 0.1722               | 0.08368              | 0.09136              |
-| B to COUT | positive unate | ss     | 0.3230          | 0.2602          | 0.2322               | 0.1319               | 0.07453              |
-| A to SUM  | non unate      | tt     | 0.3153          | 0.3472          | 0.1025               | 0.09646              | 0.08976              |
-| A to SUM  | non unate      | ss     | 0.4619          | 0.5484          | 0.1401               | 0.1529               | 0.07362              |
-| B to SUM  | non unate      | tt     | 0.3154          | 0.3582          | 0.1032               | 0.09612              | 0.1015               |
-| B to SUM  | non unate      | ss     | 0.4768          | 0.5752          | 0.1415               | 0.1526               | 0.08196              |
+| A to COUT | positive unate | tt     | 0.2576          | 0.2102          | 0.1670               | 0.09307              | 0.09020              |
+| A to COUT | positive unate | ss     | 0.3579          | 0.2929          | 0.2301               | 0.1491               | 0.07403              |
+| B to COUT | positive unate | tt     | 0.2314          | 0.1864          | 0.1726               | 0.08377              | 0.09144              |
+| B to COUT | positive unate | ss     | 0.3219          | 0.2596          | 0.2324               | 0.1320               | 0.07458              |
+| A to SUM  | non unate      | tt     | 0.3158          | 0.3475          | 0.1029               | 0.09663              | 0.08996              |
+| A to SUM  | non unate      | ss     | 0.4627          | 0.5491          | 0.1407               | 0.1533               | 0.07378              |
+| B to SUM  | non unate      | tt     | 0.3159          | 0.3586          | 0.1037               | 0.09626              | 0.1017               |
+| B to SUM  | non unate      | ss     | 0.4774          | 0.5757          | 0.1420               | 0.1530               | 0.08205              |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -101,28 +101,28 @@ The figures are given below. Each row names the Liberty file it is read from.
 
 | Arc       | Corner | Cell                  | Rise delay (ns) | Fall delay (ns) | Internal energy (pJ) | Liberty                           |
 |-----------|--------|-----------------------|-----------------|-----------------|----------------------|-----------------------------------|
-| A to COUT | tt     | etm_ha_1              | 0.2576          | 0.2102          | 0.08999              | etm_tt_025C_1v80.lib              |
+| A to COUT | tt     | etm_ha_1              | 0.2576          | 0.2102          | 0.09020              | etm_tt_025C_1v80.lib              |
 | A to COUT | tt     | sky130_fd_sc_hd__ha_1 | 0.1882          | 0.2428          | 0.01983              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to COUT | tt     | sky130_fd_sc_hs__ha_1 | 0.1285          | 0.1505          | 0.07892              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to COUT | ss     | etm_ha_1              | 0.3580          | 0.2929          | 0.07386              | etm_ss_100C_1v60.lib              |
+| A to COUT | ss     | etm_ha_1              | 0.3579          | 0.2929          | 0.07403              | etm_ss_100C_1v60.lib              |
 | A to COUT | ss     | sky130_fd_sc_hd__ha_1 | 0.3380          | 0.4649          | 0.01250              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to COUT | ss     | sky130_fd_sc_hs__ha_1 | not available   | not available   | not available        | none                              |
-| B to COUT | tt     | etm_ha_1              | 0.2321          | 0.1869          | 0.09136              | etm_tt_025C_1v80.lib              |
+| B to COUT | tt     | etm_ha_1              | 0.2314          | 0.1864          | 0.09144              | etm_tt_025C_1v80.lib              |
 | B to COUT | tt     | sky130_fd_sc_hd__ha_1 | 0.1867          | 0.2259          | 0.01995              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | B to COUT | tt     | sky130_fd_sc_hs__ha_1 | 0.1284          | 0.1433          | 0.08172              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| B to COUT | ss     | etm_ha_1              | 0.3230          | 0.2602          | 0.07453              | etm_ss_100C_1v60.lib              |
+| B to COUT | ss     | etm_ha_1              | 0.3219          | 0.2596          | 0.07458              | etm_ss_100C_1v60.lib              |
 | B to COUT | ss     | sky130_fd_sc_hd__ha_1 | 0.3288          | 0.4348          | 0.01251              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | B to COUT | ss     | sky130_fd_sc_hs__ha_1 | not available   | not available   | not available        | none                              |
-| A to SUM  | tt     | etm_ha_1              | 0.3153          | 0.3472          | 0.08976              | etm_tt_025C_1v80.lib              |
+| A to SUM  | tt     | etm_ha_1              | 0.3158          | 0.3475          | 0.08996              | etm_tt_025C_1v80.lib              |
 | A to SUM  | tt     | sky130_fd_sc_hd__ha_1 | 0.3280          | 0.3392          | 0.01901              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to SUM  | tt     | sky130_fd_sc_hs__ha_1 | 0.2104          | 0.1835          | 0.08435              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to SUM  | ss     | etm_ha_1              | 0.4619          | 0.5484          | 0.07362              | etm_ss_100C_1v60.lib              |
+| A to SUM  | ss     | etm_ha_1              | 0.4627          | 0.5491          | 0.07378              | etm_ss_100C_1v60.lib              |
 | A to SUM  | ss     | sky130_fd_sc_hd__ha_1 | 0.6202          | 0.7079          | 0.01210              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to SUM  | ss     | sky130_fd_sc_hs__ha_1 | not available   | not available   | not available        | none                              |
-| B to SUM  | tt     | etm_ha_1              | 0.3154          | 0.3582          | 0.1015               | etm_tt_025C_1v80.lib              |
+| B to SUM  | tt     | etm_ha_1              | 0.3159          | 0.3586          | 0.1017               | etm_tt_025C_1v80.lib              |
 | B to SUM  | tt     | sky130_fd_sc_hd__ha_1 | 0.3242          | 0.3207          | 0.01916              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | B to SUM  | tt     | sky130_fd_sc_hs__ha_1 | 0.2155          | 0.1679          | 0.08717              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| B to SUM  | ss     | etm_ha_1              | 0.4768          | 0.5752          | 0.08196              | etm_ss_100C_1v60.lib              |
+| B to SUM  | ss     | etm_ha_1              | 0.4774          | 0.5757          | 0.08205              | etm_ss_100C_1v60.lib              |
 | B to SUM  | ss     | sky130_fd_sc_hd__ha_1 | 0.6137          | 0.6712          | 0.01213              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | B to SUM  | ss     | sky130_fd_sc_hs__ha_1 | not available   | not available   | not available        | none                              |
 
@@ -139,7 +139,28 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 ## 6. Restore proof
 
-The restore proof figures are not available. No signoff run has written build/signoff/etchmargin/spec/values.csv, which would hold them.
+The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_ha_1, one line for each condition. Mismatch samples at one condition share a line. The limit is the row's own, and signoff's report.json holds the verdict.
+
+| Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
+|-------------------------|------------------|-----------|--------|------------|------------|------|---------|
+| ha_sum_settle           | at most 0.1 VDD  | tt        | 1      | 5.3055e-07 | 5.3055e-07 | VDD  | layout  |
+| ha_sum_settle           | at most 0.1 VDD  | ss        | 1      | 5.2951e-06 | 5.2951e-06 | VDD  | layout  |
+| ha_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 3.8212e-07 | 1.0221e-06 | VDD  | layout  |
+| ha_cout_settle          | at most 0.1 VDD  | tt        | 1      | 5.4328e-05 | 5.4328e-05 | VDD  | layout  |
+| ha_cout_settle          | at most 0.1 VDD  | ss        | 1      | 0.00012772 | 0.00012772 | VDD  | layout  |
+| ha_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 4.8142e-05 | 6.1221e-05 | VDD  | layout  |
+| ha_static               | at most 1e-09 A  | tt        | 1      | 4.5469e-11 | 4.5469e-11 | A    | layout  |
+| ha_static               | at most 1e-09 A  | ss        | 1      | 2.7937e-10 | 2.7937e-10 | A    | layout  |
+| ha_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD  | layout  |
+| ha_sum_nm_low           | at least 0.3 VDD | ss        | 1      | 0.5328     | 0.5328     | VDD  | layout  |
+| ha_sum_nm_high          | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD  | layout  |
+| ha_sum_nm_high          | at least 0.3 VDD | ss        | 1      | 0.4515     | 0.4515     | VDD  | layout  |
+| ha_cout_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4833     | 0.4833     | VDD  | layout  |
+| ha_cout_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5241     | 0.5241     | VDD  | layout  |
+| ha_cout_nm_high         | at least 0.3 VDD | tt        | 1      | 0.4866     | 0.4866     | VDD  | layout  |
+| ha_cout_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4506     | 0.4506     | VDD  | layout  |
+
+Source: signoff run signoff/etchmargin.toml, spec/values.csv.
 
 ## 7. Layout
 

@@ -53,7 +53,9 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 ## 6. Restore proof
 
-The restore proof figures are not available. No signoff run has written build/signoff/etchmargin/spec/values.csv, which would hold them.
+build/signoff/etchmargin/spec/values.csv holds no row about etm_tap_1, so the cell has no restore proof figures.
+
+Source: signoff run signoff/etchmargin.toml, spec/values.csv.
 
 ## 7. Layout
 

@@ -169,15 +169,14 @@ output delays of 1 ns (20% of the period) and a 5 fF load on every output.
 The core is 151 sites by 21 rows (72.48 by 69.93 µm) on both platforms.
 
 The times of the ``make block-compare`` run that made section 7 are listed
-below, from the stamps that the Makefile prints. The run shared the eight
-cores of the machine with a characterisation at four workers.
+below, from the stamps that the Makefile prints.
 
 ==========================================  ========
 stage                                       time (s)
 ==========================================  ========
 etm synthesis, cell check, mapped bench     6
-etm floorplan to final GDS                  60
-sky130hs whole flow, both measurements      244
+etm floorplan to final GDS                  58
+sky130hs whole flow, both measurements      300
 ==========================================  ========
 
 7 Comparison with sky130hs
@@ -198,8 +197,8 @@ logic cells                 92       153
 logic cell area (µm²)       2458.34  1700.70
 spare cells with their tie  6        6
 taps and fill               1541     446
-critical path arrival (ns)  10.677   5.331
-slack at 5 ns (ns)          -6.677   -1.331
+critical path arrival (ns)  10.676   5.331
+slack at 5 ns (ns)          -6.676   -1.331
 critical endpoint           p[21]    p[18]
 ==========================  =======  ========
 

@@ -742,17 +742,28 @@ def load_mutate():
 MUTANT_NAMES = ("nmos_diff_down", "pmos_diff_right", "welltap_down")
 
 
-def edge_cell(path, name, gap):
-    """A one-site cell whose li1 piece keeps GAP to its right edge."""
+PLAIN_CELL_WIDTH = template.SITE_WIDTH * 2
+
+
+def plain_cell(path, name, li1_boxes):
+    """A two-site cell holding only its boundary and the given li1 boxes."""
     kit = tech.load()
     out = kdb.Layout()
     out.dbu = 0.001
     top = out.create_cell(name)
-    width = template.SITE_WIDTH * 2
-    top.shapes(out.layer(*kit.layer("areaid.standardc"))).insert(kdb.DBox(0, 0, width, template.ROW_HEIGHT))
-    top.shapes(out.layer(*kit.layer("li1.drawing"))).insert(kdb.DBox(width - gap - 0.17, 1.0, width - gap, 2.0))
+    top.shapes(out.layer(*kit.layer("areaid.standardc"))).insert(
+        kdb.DBox(0, 0, PLAIN_CELL_WIDTH, template.ROW_HEIGHT))
+    li1 = out.layer(*kit.layer("li1.drawing"))
+    for box in li1_boxes:
+        top.shapes(li1).insert(box)
     out.write(str(path))
     return path
+
+
+def edge_cell(path, name, gap):
+    """A two-site cell whose li1 piece keeps GAP to its right edge."""
+    width = PLAIN_CELL_WIDTH
+    return plain_cell(path, name, [kdb.DBox(width - gap - 0.17, 1.0, width - gap, 2.0)])
 
 
 @pytest.fixture(scope="module")
@@ -846,18 +857,9 @@ def test_pair_of_cells_without_boundary_fails(tmp_path):
 
 def rail_cell(path, name, gap):
     """A two-site cell whose li1 pieces keep GAP to its top and bottom edges."""
-    kit = tech.load()
-    out = kdb.Layout()
-    out.dbu = 0.001
-    top = out.create_cell(name)
-    width = template.SITE_WIDTH * 2
     height = template.ROW_HEIGHT
-    top.shapes(out.layer(*kit.layer("areaid.standardc"))).insert(kdb.DBox(0, 0, width, height))
-    li1 = out.layer(*kit.layer("li1.drawing"))
-    top.shapes(li1).insert(kdb.DBox(0.1, gap, 0.27, gap + 0.5))
-    top.shapes(li1).insert(kdb.DBox(0.1, height - gap - 0.5, 0.27, height - gap))
-    out.write(str(path))
-    return path
+    return plain_cell(path, name, [kdb.DBox(0.1, gap, 0.27, gap + 0.5),
+                                  kdb.DBox(0.1, height - gap - 0.5, 0.27, height - gap)])
 
 
 @pytest.fixture(scope="module")

@@ -143,6 +143,11 @@ class Layout:
         half = MCON / 2
         return min(self.tracks, key=lambda track: max(0.0, x0 - (track - half)) + max(0.0, track + half - x1))
 
+    def over_track(self, x):
+        """A contact column at x widened over the landing of its track: (track, x0, x1)."""
+        track = self.on_track(x, x + CUT)
+        return track, min(x, snap(track - MCON / 2)), max(snap(x + CUT), snap(track + MCON / 2))
+
 
 def between_tracks(y):
     """y span of an li1 bar centred between the landings of the two met1 tracks around y."""
@@ -350,14 +355,11 @@ def core(layout, output, wide=False):
     if wide:
         near = snap(gate_xq + length + CUT_TO_GATE)
         layout.terminal(nmos, near)
-        track = layout.on_track(near, near + CUT)
-        layout.li(min(near, snap(track - MCON / 2)), strap_n[0], max(snap(near + CUT), snap(track + MCON / 2)),
-                  strap_n[1])
+        _, column_x0, column_x1 = layout.over_track(near)
+        layout.li(column_x0, strap_n[0], column_x1, strap_n[1])
         bar = between_tracks(strap_n[0])
         layout.li(near, bar[0], drain_x + CUT, bar[1])
-    track = layout.on_track(drain_x, drain_x + CUT)
-    pin_x0 = min(drain_x, snap(track - MCON / 2))
-    pin_x1 = max(snap(drain_x + CUT), snap(track + MCON / 2))
+    track, pin_x0, pin_x1 = layout.over_track(drain_x)
     contact = licon_arm if wide else licon_xq
     if pin_x0 < contact + CUT + LI_SPACE - 1e-9:
         # The contact on the left leaves no room for the column on the track

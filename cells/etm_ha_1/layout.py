@@ -52,12 +52,9 @@ def carry(layout, places):
     # COUT rises from the NMOS middle and crosses to the PMOS end over the
     # PMOS straps. Each contact reaches over the track it covers, so that
     # every track crossing of the pin holds a whole landing or stays clear.
-    rise = layout.on_track(middle, middle + CUT)
-    rise_x0 = min(middle, snap(rise - MCON / 2))
-    rise_x1 = max(snap(middle + CUT), snap(rise + MCON / 2))
+    _, rise_x0, rise_x1 = layout.over_track(middle)
     layout.li(rise_x0, strap_n[0], rise_x1, strap_p[0])
-    track = layout.on_track(last, last + CUT)
-    pin_x1 = max(snap(last + CUT), snap(track + MCON / 2))
+    _, _, pin_x1 = layout.over_track(last)
     layout.row.pin("COUT", rise_x0, strap_p[0], pin_x1, strap_p[1])
 
     # Only the rise reaches into the gate contact band, where the b_n contact follows.

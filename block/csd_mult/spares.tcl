@@ -13,7 +13,6 @@
 # buffer, so the group holds none.
 
 set block [ord::get_db_block]
-set db    [ord::get_db]
 
 proc spare_master { name } {
   set master [[ord::get_db] findMaster $name]

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import inspect
 
 import pytest
 
@@ -16,18 +17,20 @@ EXPECTED = [1.8, 0.0]
 
 
 @pytest.fixture
-def built_cdl():
-    cdl = ROOT / "build" / "cdl" / "etm_xor2_1.cdl"
-    netlist.write(spec.load(spec.spec_path("etm_xor2_1")), cdl)
-    return cdl
+def built_cdl(tmp_path):
+    return netlist.write(spec.load(spec.spec_path("etm_xor2_1")), tmp_path / "cdl" / "etm_xor2_1.cdl")
 
 
 def test_only_latch_widths_scale(built_cdl):
-    scaled = margin.subcircuit("etm_xor2_1").splitlines()
+    scaled = margin.subcircuit("etm_xor2_1", folder=built_cdl.parent).splitlines()
     original = built_cdl.read_text().splitlines()
     changed = [(old, new) for old, new in zip(original, scaled) if old != new]
     assert [new.split()[0] for _, new in changed] == ["XMPL0", "XMPL1"]
     assert all(" w={0.42*scale} " in new for _, new in changed)
+
+
+def test_bench_reads_built_cdl():
+    assert inspect.signature(margin.subcircuit).parameters["folder"].default == ROOT / "build" / "cdl"
 
 
 def test_parse_worst_error_and_delay():

@@ -15,6 +15,7 @@ CORNERS = {"tt": (1.80, 25), "ss": (1.60, 100), "sf": (1.80, 25), "fs": (1.80, 2
 SCALES  = (1.0, 2.0, 4.0, 8.0, 16.0, 24.0, 32.0)
 LATCH   = re.compile(r"^(XMP[LXSK]\d\s.*\sw=)([\d.]+)(\s.*)$")
 STEP_NS = 5.0
+CDL     = ROOT / "build" / "cdl"
 
 # Every single-input transition of every state: a walk over the directed
 # edges of the square (two inputs) or the cube (three inputs).
@@ -38,10 +39,10 @@ CELLS = {
 }
 
 
-def subcircuit(cell, scale_name="scale"):
+def subcircuit(cell, scale_name="scale", folder=CDL):
     """The schematic CDL with the latch widths scaled by a parameter."""
     lines = []
-    for line in (ROOT / "build" / "cdl" / f"{cell}.cdl").read_text().splitlines():
+    for line in (Path(folder) / f"{cell}.cdl").read_text().splitlines():
         match = LATCH.match(line)
         lines.append(f"{match.group(1)}{{{float(match.group(2))}*{scale_name}}}{match.group(3)}" if match else line)
     return "\n".join(lines)

@@ -13,6 +13,8 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 The library's own checks, which signoff does not make, are `make check-relaxed` (every rule of the relaxed table, on each cell, on abutted pairs and on pairs stacked on a shared rail), `make check-contacts` (two licon and two mcon wherever two fit) and `make check-template` (rails, tracks, wells, implants, areaid, width and devices); `make own-checks` runs all three. `make characterise` runs ngspice on the netlists that `signoff extract` writes and makes one Liberty file a corner in `build/lib/`, with as many parallel ngspice runs as make's `-j` gives (`make -j4 characterise`). `make datasheets` writes one page a cell under `build/datasheets/` from the committed views and the figures of the last signoff run, beside the kit's hd and hs cells of the same function, and `make datasheets-commit` copies the pages into `doc/datasheets/`. `make review-benches` runs the ngspice decks behind the figures of the design review. `make block` takes the CSD multiplier of `block/csd_mult/` through the OpenROAD flow scripts on the project's own platform in `platform/etm/` and writes the routed `build/block/6_final.odb` and `.gds` that signoff's routed check reads; `make block-sim` runs its Icarus bench on the RTL, and `make block-compare` runs the same RTL on the kit's sky130hs platform. `make pin-access` places and routes a chain of eight etm_inv_1 with OpenROAD on the sky130hs tracks and fails unless every via cut that reaches a signal pin lies inside the pin, and `make block-access` judges the routed block in the same way before signoff runs. `make views` copies the built CDL, LEF, Liberty and Verilog into the committed folders `cdl/`, `lef/`, `lib/` and `verilog/`. CI never runs it, so a view left stale after a source change fails sign-off. `make mag` writes a Magic view of each cell under `build/mag/`.
 
+Tests write only under pytest's temporary folders. A pytest session fails when it has added, changed or removed a path under `build/`, a tracked file, or an untracked or ignored path that `git status` lists. Python's `__pycache__` and `.pytest_cache` are not judged. The check keeps make from taking a file written by a test for a built one.
+
 CI runs `.ci/run`, which installs the system and Python packages and then calls `make -j4 check`.
 
 ## 2 Tools

@@ -23,28 +23,44 @@ LIBRARIES = ROOT / "build" / "lib"
 # Slews from a strong driver on a short wire to a weak one on a long wire,
 # loads from a bare pin to about forty inverter inputs.
 GRID = timing.Grid(slews=(0.01, 0.03, 0.1, 0.4, 1.5), loads=(0.0005, 0.002, 0.008, 0.03, 0.1))
-CENTRE = (2, 2)
+EDGES  = ("rise", "fall")
 
-# Every run ends in this many seconds or fails; a transient of a small cell
-# takes well under one.
-RUN_TIMEOUT = 600
+# Side states are screened on the smallest load, where they differ most,
+# and the pin capacitance is read there at the middle slew.
+SCREEN_LOAD = 0
+PIN_POINT   = (2, SCREEN_LOAD)
 
-START        = 0.05e-9
-SETTLE_FIXED = 2e-9
-SETTLE_PER_F = 30e3
-STEP_SHARE   = 0.1
-STEP_LEAST   = 2e-12
-STEP_MOST    = 50e-12
-LOOK_BACK    = 1e-12
-RAIL_MARGIN  = 0.1
+# Every run ends in this many seconds or fails; the longest deck, the grid
+# of the full adder, takes about a minute.
+RUN_TIMEOUT = 900
+
+START            = 0.05e-9
+SETTLE_FIRST     = 1e-9
+SETTLE_LEAST     = 0.5e-9
+SETTLE_REACHES   = 2
+SETTLE_TRIES     = 3
+SETTLE_PER_F     = 30e3
+STEP_SHARE       = 0.2
+STEP_LEAST       = 2e-12
+STEP_MOST        = 50e-12
+LOOK_BACK        = 1e-12
+RAIL_MARGIN      = 0.1
+
+# The default charge tolerance of 10 fC is more than a small load holds, so
+# the truncation error of the output node would go unchecked and a slow
+# output edge came out up to 10% short.
+CHARGE_TOLERANCE = 1e-17
+
+# Arcs with more side states than this are screened before their grid.
+SCREENED_ABOVE = 2
 
 SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 NUMBER      = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
+MEASURES    = ("delay", "slope", "charge", "pin", "level", "last", "stop", "runs")
 
 
-def _site(cell, corner, arc=None):
-    where = f"{cell} {arc.related}->{arc.pin}" if arc else f"{cell} leakage"
-    return f"{where} at {corner.name}"
+def _site(cell, corner, what=None):
+    return f"{cell} {what} at {corner.name}" if what else f"{cell} at {corner.name}"
 
 
 # ---- netlist ---------------------------------------------------------------
@@ -86,112 +102,194 @@ def instance(cell, pins):
     return f"xdut {' '.join(net(pin) for pin in pins)} {cell}"
 
 
-# ---- arc deck ----------------------------------------------------------------
+# ---- points ------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Point:
-    state:  int
-    slew:   int
-    load:   int
+    """One output edge of one arc in one side state, at one grid point."""
+    arc:   int
+    state: int
+    edge:  str
+    slew:  int
+    load:  int
 
 
-def windows(slew, load):
-    """Input ramp, start of each edge and stop time of one grid point, in s."""
-    ramp = slew * 1e-9 / (timing.SLEW_HIGH - timing.SLEW_LOW)
-    settle = SETTLE_FIXED + ramp + SETTLE_PER_F * load * 1e-12
-    first = START
-    second = first + ramp + settle
-    return ramp, first, second, second + ramp + settle
+def window(slew):
+    """Input ramp and start of the input edge of a grid point, in s."""
+    return slew * 1e-9 / (timing.SLEW_HIGH - timing.SLEW_LOW), START
 
 
-def arc_deck(cell, arc, corner, netlist, pins, points):
-    """One deck that runs every point of an arc, each in its own transient."""
+def input_edge(state, edge):
+    """The input edge that gives this output edge in this side state."""
+    return "rise" if state.rise_output == edge else "fall"
+
+
+def chain(points, known=None):
+    """The neighbour whose output edge sizes each point's step and window.
+
+    Each entry is an earlier point's index, a key of known (figures measured
+    by an earlier deck) or None. Output edges only slow down as the slew or
+    the load grows, so a point follows the same arc, state and edge on the
+    next smaller load or slew, then any state of the arc at the same point,
+    on the next smaller load or on the next smaller slew.
+    """
+    known = known or {}
+    seen = {}
+    found = []
+    for index, point in enumerate(points):
+        arc, state, edge, slew, load = point.arc, point.state, point.edge, point.slew, point.load
+        before = None
+        for key in ((arc, state, edge, slew, load - 1), (arc, state, edge, slew - 1, load),
+                    (arc, None, edge, slew, load), (arc, None, edge, slew, load - 1),
+                    (arc, None, edge, slew - 1, load)):
+            if key in seen:
+                before = seen[key]
+                break
+            if key in known:
+                before = key
+                break
+        found.append(before)
+        seen[(arc, state, edge, slew, load)] = index
+        seen.setdefault((arc, None, edge, slew, load), index)
+    return found
+
+
+def step_after(slew):
+    """The longest step that follows an output edge of this 20% to 80% time."""
+    return min(max(slew * STEP_SHARE, STEP_LEAST), STEP_MOST)
+
+
+def settle_after(reach):
+    """Time allowed after the input ramp, less the load's part, where a neighbour's output
+    crossed VDD/2 for the last time reach before the end of its slew."""
+    return max(reach * SETTLE_REACHES, SETTLE_LEAST)
+
+
+def known_of(figured):
+    """(output slew, reach) of measured points, keyed as chain() looks them up."""
+    known = {}
+    for point, value in figured.items():
+        entry = (value["slew"], value["reach"])
+        known[(point.arc, point.state, point.edge, point.slew, point.load)] = entry
+        known.setdefault((point.arc, None, point.edge, point.slew, point.load), entry)
+    return known
+
+
+# ---- deck --------------------------------------------------------------------
+
+def cell_deck(cell, spec, arcs, corner, netlist, pins, points, leakage=(), known=None):
+    """One deck that runs every point, each in its own transient, then every leakage state.
+
+    Every input is a piecewise-linear source and every output carries a
+    capacitor, which are altered between the runs, so the models load once.
+    """
     vdd = corner.vdd
     half = vdd / 2
     low, high = timing.SLEW_LOW * vdd, timing.SLEW_HIGH * vdd
-    related, output = net(arc.related), net(arc.pin)
+    inputs = cellarcs.input_names(spec)
+    outputs = [pin.name for pin in spec.pins
+               if pin.direction == "output" and pin.use == "signal" and pin.function is not None]
 
     # The resistor networks of an RC extraction stall the step at an input
     # edge with the default current tolerance of 1 pA, so arcs run at 1 nA.
-    lines = header(f"{cell} {arc.related} to {arc.pin} at {corner.name}", corner, netlist)
-    lines += [
-        ".option method=gear trtol=1 abstol=1e-9 klu",
-        ".param ramp=1n load=1f first=1n second=3n",
-        f"v{related} {related} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} "
-        f"{{second+ramp}} 0)",
-        f"cload {output} 0 {{load}}",
-        instance(cell, pins),
-    ]
-    sides = [name for name, _ in arc.states[0].side]
-    for name in sides:
-        lines.append(f"v{net(name)} {net(name)} 0 dc 0")
+    lines = header(f"{cell} at {corner.name}", corner, netlist)
+    lines.append(f".option method=gear trtol=1 abstol=1e-9 chgtol={CHARGE_TOLERANCE:g} klu")
+    lines += [f"v{net(name)} {net(name)} 0 pwl(0 0 1 0)" for name in inputs]
+    lines += [f"cload_{net(name)} {net(name)} 0 1e-18" for name in outputs]
+    lines += [instance(cell, pins), ".control", "set num_threads=1"]
 
-    # The longest step is a tenth of the faster output edge of the point
-    # before, on the next smaller load, because the edges only slow down as
-    # the load grows. The first load of a row takes the least step.
-    lines += [".control", "set num_threads=1", f"let step = {STEP_LEAST:.1e}"]
-    previous = None
-    for point in points:
+    previous = chain(points, known)
+    loaded = None
+    for index, point in enumerate(points):
+        arc = arcs[point.arc]
         state = arc.states[point.state]
+        related, output = net(arc.related), net(arc.pin)
         slew, load = GRID.slews[point.slew], GRID.loads[point.load]
-        ramp, first, second, stop = windows(slew, load)
-        follows = previous is not None and (previous.state, previous.slew, previous.load + 1) == (
-            point.state, point.slew, point.load)
-        step = "$&step" if follows else f"{STEP_LEAST:.1e}"
-        previous = point
-        edges = (state.rise_output, "fall" if state.rise_output == "rise" else "rise")
-        # reset takes the netlist back to its parameters, so the side inputs
-        # are altered after it
-        lines += [
-            f"alterparam ramp={ramp:.6e}",
-            f"alterparam load={load * 1e-12:.6e}",
-            f"alterparam first={first:.6e}",
-            f"alterparam second={second:.6e}",
-            "reset",
-        ]
-        lines += [f"alter v{net(name)} dc = {value * vdd:g}" for name, value in state.side]
-        lines.append(f"tran {STEP_LEAST:.1e} {stop:.6e} 0 {step}")
-        names = []
-        for window, (input_edge, output_edge, start, end) in enumerate(
-                (("rise", edges[0], first, second), ("fall", edges[1], second, stop))):
-            low_first, high_first = (low, high) if output_edge == "rise" else (high, low)
-            delay, slope, charge, pin_charge, leak, level = (
-                f"{word}{window}" for word in ("delay", "slope", "charge", "pin", "leak", "level"))
-            lines += [
-                f"meas tran {delay} trig v({related}) val={half:g} td={start:.6e} {input_edge}=1 "
-                f"targ v({output}) val={half:g} td={start:.6e} {output_edge}=1",
-                f"meas tran {slope} trig v({output}) val={low_first:g} td={start:.6e} {output_edge}=1 "
-                f"targ v({output}) val={high_first:g} td={start:.6e} {output_edge}=1",
-                f"meas tran {charge} integ i(vvpwr) from={start:.6e} to={end:.6e}",
-                f"meas tran {pin_charge} integ i(v{related}) from={start:.6e} to={end:.6e}",
-                f"meas tran {leak} find i(vvpwr) at={end - LOOK_BACK:.6e}",
-                f"meas tran {level} find v({output}) at={end - LOOK_BACK:.6e}",
+        ramp, first = window(slew)
+        edge = input_edge(state, point.edge)
+        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        levels = dict(state.side)
+
+        lines.append(f"* point {index}: {arc.related} to {arc.pin}, state {point.state}, "
+                     f"output {point.edge}, slew {slew:g} ns, load {load:g} pF")
+        for name in inputs:
+            source = net(name)
+            if name == arc.related:
+                lines.append(f"alter @v{source}[pwl] = [ 0 {start:g} {first:.6e} {start:g} "
+                             f"{first + ramp:.6e} {end:g} ]")
+            else:
+                level = levels[name] * vdd
+                lines.append(f"alter @v{source}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+        if loaded != (output, load):
+            for name in outputs:
+                value = load * 1e-12 if net(name) == output else 1e-18
+                lines.append(f"alter @cload_{net(name)}[capacitance] = {value:.6e}")
+            loaded = (output, load)
+
+        # The step and the window follow the neighbour's output edge: a fifth
+        # of its slew, and after the ramp twice the time the neighbour took
+        # to cross VDD/2 for the last time and finish its slew.
+        before = previous[index]
+        if before is None:
+            step, settle = f"{STEP_LEAST:.1e}", f"{SETTLE_FIRST:.1e}"
+        elif isinstance(before, int):
+            step, settle = f"$step{before}", f"$settle{before}"
+        else:
+            step, settle = f"{step_after(known[before][0]):.3e}", f"{settle_after(known[before][1]):.3e}"
+        lines.append(f"let settle = {settle}")
+
+        # A neighbour much faster than this point leaves the output short of
+        # its rail, so the point runs again with twice the time after the ramp.
+        low_first, high_first = (low, high) if point.edge == "rise" else (high, low)
+        target = vdd if point.edge == "rise" else 0.0
+        for attempt in range(SETTLE_TRIES):
+            body = [
+                f"let stop = {first + ramp:.6e} + settle + {SETTLE_PER_F * load * 1e-12:.6e}",
+                'set tstop = "$&stop"',
+                f"let look = stop - {LOOK_BACK:.0e}",
+                'set tlook = "$&look"',
+                'set tsettle = "$&settle"',
+                f"tran {STEP_LEAST:.1e} $tstop 0 {step}",
+                f"meas tran delay trig v({related}) val={half:g} td={first:.6e} {edge}=1 "
+                f"targ v({output}) val={half:g} td={first:.6e} {point.edge}=1",
+                f"meas tran slope trig v({output}) val={low_first:g} td={first:.6e} {point.edge}=1 "
+                f"targ v({output}) val={high_first:g} td={first:.6e} {point.edge}=1",
+                f"meas tran charge integ i(vvpwr) from={first:.6e} to=$tstop",
+                f"meas tran pin integ i(v{related}) from={first:.6e} to=$tstop",
+                f"meas tran level find v({output}) at=$tlook",
+                f"meas tran last when v({output})={half:g} cross=last",
+                "let stop = $tstop",
+                f"let short = abs(level - {target:g}) gt {RAIL_MARGIN * vdd:g}",
             ]
-            names += [delay, slope, charge, pin_charge, leak, level]
-        fields = " ".join(f"{name}=$&{name}" for name in names)
-        lines.append(f'echo "ETM {point.state} {point.slew} {point.load} {fields}"')
+            if attempt == 0:
+                lines += ["set runs = 1", *body]
+            else:
+                lines += ["if short", "  destroy all", "  let settle = 2 * $tsettle", f"  set runs = {attempt + 1}",
+                          *(f"  {text}" for text in body), "end"]
+        fields = " ".join(f"{name}=$&{name}" for name in MEASURES[:-1]) + " runs=$runs"
+        lines.append(f'echo "ETM point {index} {fields}"')
+
+        # step and window of the points that follow this one
         lines += [
-            "let step = slope0",
-            "if slope1 < step", "  let step = slope1", "end",
-            f"let step = step * {STEP_SHARE:g}",
+            f"let step = slope * {STEP_SHARE:g}",
             f"if step < {STEP_LEAST:.1e}", f"  let step = {STEP_LEAST:.1e}", "end",
             f"if step > {STEP_MOST:.1e}", f"  let step = {STEP_MOST:.1e}", "end",
+            f'set step{index} = "$&step"',
+            f"let settle = (last - {first + ramp:.6e} + slope) * {SETTLE_REACHES:g}",
+            f"if settle < {SETTLE_LEAST:.1e}", f"  let settle = {SETTLE_LEAST:.1e}", "end",
+            f'set settle{index} = "$&settle"',
+            "destroy all",
         ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
 
-
-# ---- leakage deck ------------------------------------------------------------
-
-def leakage_deck(cell, corner, netlist, pins, states):
-    lines = header(f"{cell} leakage at {corner.name}", corner, netlist)
-    lines.append(instance(cell, pins))
-    inputs = [name for name, _ in states[0][0]]
-    lines += [f"v{net(name)} {net(name)} 0 dc 0" for name in inputs]
-    lines += [".control", "set num_threads=1"]
-    for index, (vector, _) in enumerate(states):
-        lines += [f"alter v{net(name)} dc = {value * corner.vdd:g}" for name, value in vector]
-        lines += ["op", f"let current{index} = i(vvpwr)", f'echo "ETM {index} current=$&current{index}"']
+    # leakage, one operating point a state at the default current tolerance
+    if leakage:
+        lines.append("option abstol=1e-12")
+    for index, (vector, _) in enumerate(leakage):
+        for name, value in vector:
+            level = value * vdd
+            lines.append(f"alter @v{net(name)}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+        lines += ["op", f"let current = i(vvpwr)", f'echo "ETM leakage {index} current=$&current"',
+                  "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -222,121 +320,192 @@ def run(deck, folder, site):
     return [line for line in result.stdout.splitlines() if line.startswith("ETM ")]
 
 
-def records(lines, keys, names, site):
-    """{key: {name: value}} from ETM lines; every key once, every value a number."""
+def records(lines, counts, site):
+    """{(kind, index): {name: value}} from ETM lines; every record once, every value a number.
+
+    counts gives the number of records of each kind, with the names each
+    must hold: {"point": (25, MEASURES), "leakage": (8, ("current",))}.
+    """
     found = {}
     for line in lines:
         words = line.split()[1:]
-        key = tuple(int(word) for word in words[:len(keys[0])] if word.isdigit())
-        if len(key) != len(keys[0]) or key not in keys:
+        if (len(words) < 2 or words[0] not in counts or not words[1].isdigit()
+                or int(words[1]) >= counts[words[0]][0]):
             raise BuildError(f"{site}: unparsed result line '{line}'")
+        kind, index = words[0], int(words[1])
+        names = counts[kind][1]
         values = {}
-        for word in words[len(key):]:
+        for word in words[2:]:
             name, _, value = word.partition("=")
             if name not in names or not NUMBER.match(value):
                 raise BuildError(f"{site}: measure '{name}' has no value in '{line}'")
             values[name] = float(value)
         if set(values) != set(names):
             raise BuildError(f"{site}: measures {sorted(set(names) - set(values))} missing in '{line}'")
-        if key in found:
-            raise BuildError(f"{site}: result {key} printed twice")
-        found[key] = values
-    missing = [key for key in keys if key not in found]
+        if (kind, index) in found:
+            raise BuildError(f"{site}: result {kind} {index} printed twice")
+        found[(kind, index)] = values
+    missing = [(kind, index) for kind, (count, _) in counts.items() for index in range(count)
+               if (kind, index) not in found]
     if missing:
-        raise BuildError(f"{site}: no result for {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+        kind, index = missing[0]
+        raise BuildError(f"{site}: no result for {kind} {index}"
+                         + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
     return found
 
 
-# ---- one arc -----------------------------------------------------------------
+# ---- figures -----------------------------------------------------------------
 
-MEASURES = [f"{word}{window}" for window in (0, 1)
-            for word in ("delay", "slope", "charge", "pin", "leak", "level")]
+def figures(values, point, corner, static, site):
+    """Delay, slew, internal energy and input pin charge of one point.
 
-
-def figures(values, state, point, corner, site):
-    """Delay, slew and internal energy of each output edge, and the pin's charge.
-
-    The internal energy is what the supply gave less the load's C VDD^2 on a
-    rising output and less the leakage over the window.
+    The internal energy is what the supply gave over the window less the
+    static current of the final input state over it and, on a rising output,
+    less C VDD V of the load at the end of the window. Taking V as measured
+    keeps the charge still on its way to the load out of the figure, and
+    the static current from an operating point keeps the tail of that charge
+    out of the leakage.
     """
     vdd = corner.vdd
     load = GRID.loads[point.load] * 1e-12
-    ramp, first, second, stop = windows(GRID.slews[point.slew], GRID.loads[point.load])
-    falling = "fall" if state.rise_output == "rise" else "rise"
-    found = {}
-    for window, output_edge, span in ((0, state.rise_output, second - first), (1, falling, stop - second)):
-        level = values[f"level{window}"]
-        expected = vdd if output_edge == "rise" else 0.0
-        if abs(level - expected) > RAIL_MARGIN * vdd:
-            raise BuildError(f"{site}: output settled at {level:.3f} V, not within 10% of {expected:g} V")
-        supplied = -values[f"charge{window}"] * vdd
-        leakage = -values[f"leak{window}"] * vdd * span
-        charged = load * vdd * vdd if output_edge == "rise" else 0.0
-        found[output_edge] = {
-            "delay":  values[f"delay{window}"],
-            "slew":   values[f"slope{window}"],
-            "energy": supplied - leakage - charged,
-        }
-    pin = {"rise": -values["pin0"] / vdd, "fall": values["pin1"] / vdd}
-    return found, pin
+    ramp, first = window(GRID.slews[point.slew])
+    stop = values["stop"]
+    level = values["level"]
+    expected = vdd if point.edge == "rise" else 0.0
+    if abs(level - expected) > RAIL_MARGIN * vdd:
+        raise BuildError(f"{site}: output settled at {level:.3f} V, not within 10% of {expected:g} V")
+    supplied = -values["charge"] * vdd
+    leakage = -static * vdd * (stop - first)
+    charged = load * vdd * level if point.edge == "rise" else 0.0
+    return {
+        "delay":  values["delay"],
+        "slew":   values["slope"],
+        "energy": supplied - leakage - charged,
+        "pin":    abs(values["pin"]) / vdd,
+        "reach":  values["last"] - (first + ramp) + values["slope"],
+    }
 
 
-def characterise_arc(cell, arc, corner, netlist, pins, folder):
-    """Tables of one arc: the slowest side states over the whole grid."""
-    site = _site(cell, corner, arc)
-    states = range(len(arc.states))
-
-    # side states screened at the centre
-    chosen = list(states)
-    if len(arc.states) > 2:
-        points = [Point(state, *CENTRE) for state in states]
-        lines = run(arc_deck(cell, arc, corner, netlist, pins, points), folder / "screen", site)
-        found = records(lines, [(point.state, point.slew, point.load) for point in points], MEASURES, site)
-        chosen = set()
-        for edge in ("rise", "fall"):
-            delays = []
-            for state in states:
-                edges, _ = figures(found[(state, *CENTRE)], arc.states[state], Point(state, *CENTRE),
-                                   corner, site)
-                delays.append((state, edges[edge]["delay"]))
-            chosen.update(cellarcs.pick_slowest(delays, 2))
-        chosen = sorted(chosen)
-
-    # full grid for the chosen states
-    points = [Point(state, slew, load) for state in chosen
-              for slew in range(len(GRID.slews)) for load in range(len(GRID.loads))]
-    lines = run(arc_deck(cell, arc, corner, netlist, pins, points), folder / "grid", site)
-    found = records(lines, [(point.state, point.slew, point.load) for point in points], MEASURES, site)
-
-    shape = [[None] * len(GRID.loads) for _ in GRID.slews]
-    tables = {name: [list(row) for row in shape] for name in
-              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    capacitance = {"rise": 0.0, "fall": 0.0}
-    for point in points:
-        edges, pin = figures(found[(point.state, point.slew, point.load)], arc.states[point.state],
-                             point, corner, site)
-        for edge in ("rise", "fall"):
-            for name, value in ((f"cell_{edge}", edges[edge]["delay"] / timing.TIME_UNIT),
-                                (f"{edge}_transition", edges[edge]["slew"] / timing.TIME_UNIT),
-                                (f"{edge}_power", edges[edge]["energy"] / timing.ENERGY_UNIT)):
-                current = tables[name][point.slew][point.load]
-                tables[name][point.slew][point.load] = value if current is None else max(current, value)
-        if (point.slew, point.load) == CENTRE:
-            for edge in ("rise", "fall"):
-                capacitance[edge] = max(capacitance[edge], pin[edge] / timing.CAP_UNIT)
-
-    result = timing.ArcResult(arc.related, arc.pin, arc.sense,
-                              **{name: timing.Table(GRID, values) for name, values in tables.items()})
-    return result, capacitance
+def final_state(spec, arc, point):
+    """Index, in states_of order, of the input vector at the end of a point's edge."""
+    levels = dict(arc.states[point.state].side)
+    levels[arc.related] = 1 if input_edge(arc.states[point.state], point.edge) == "rise" else 0
+    index = 0
+    for name in cellarcs.input_names(spec):
+        index = index * 2 + levels[name]
+    return index
 
 
-def characterise_leakage(cell, spec, corner, netlist, pins, folder):
+# ---- one cell ----------------------------------------------------------------
+
+def screen_points(arcs):
+    """Every side state of each screened arc, at every slew and the screen load."""
+    return [Point(number, state, edge, slew, SCREEN_LOAD)
+            for number, arc in enumerate(arcs) if len(arc.states) > SCREENED_ABOVE
+            for edge in EDGES for state in range(len(arc.states)) for slew in range(len(GRID.slews))]
+
+
+def choose(arcs, screened):
+    """{(arc, edge, slew): states} whose grid row is run.
+
+    Every state of an arc that is not screened. Otherwise the state of the
+    longest delay and the state of the longest output slew at the screen
+    point of each row, one state where they agree.
+    """
+    chosen = {}
+    for number, arc in enumerate(arcs):
+        for edge in EDGES:
+            for slew in range(len(GRID.slews)):
+                if len(arc.states) <= SCREENED_ABOVE:
+                    chosen[(number, edge, slew)] = tuple(range(len(arc.states)))
+                    continue
+                row = [(point.state, value) for point, value in screened.items()
+                       if (point.arc, point.edge, point.slew) == (number, edge, slew)]
+                picked = {cellarcs.pick_slowest([(state, value[key]) for state, value in row], 1)[0]
+                          for key in ("delay", "slew")}
+                chosen[(number, edge, slew)] = tuple(sorted(picked))
+    return chosen
+
+
+def grid_points(arcs, chosen, screened):
+    """Every grid point of the chosen states that the screen has not run."""
+    return [Point(number, state, edge, slew, load)
+            for number in range(len(arcs)) for edge in EDGES for slew in range(len(GRID.slews))
+            for state in chosen[(number, edge, slew)] for load in range(len(GRID.loads))
+            if Point(number, state, edge, slew, load) not in screened]
+
+
+def measure(cell, spec, arcs, corner, netlist, pins, points, leakage, folder, site, known=None):
+    """Figures of every point, the supply current of every leakage state and the transients run."""
+    deck = cell_deck(cell, spec, arcs, corner, netlist, pins, points, leakage, known)
+    lines = run(deck, folder, site)
+    found = records(lines, {"point": (len(points), MEASURES), "leakage": (len(leakage), ("current",))}, site)
+    figured = {}
+    currents = [found[("leakage", index)]["current"] for index in range(len(leakage))]
+    for index, point in enumerate(points):
+        arc = arcs[point.arc]
+        where = f"{site}, {arc.related}->{arc.pin} state {point.state} {point.edge}"
+        static = currents[final_state(spec, arc, point)]
+        figured[point] = figures(found[("point", index)], point, corner, static, where)
+    return figured, currents, round(sum(found[("point", index)]["runs"] for index in range(len(points))))
+
+
+def characterise_cell(cell, spec, corner, netlist, pins, folder):
+    """CellResult of one cell at one corner, and the counts of transients and model loads."""
     site = _site(cell, corner)
+    arcs = cellarcs.arcs(spec)
     states = cellarcs.states_of(spec)
-    lines = run(leakage_deck(cell, corner, netlist, pins, states), folder, site)
-    found = records(lines, [(index,) for index in range(len(states))], ["current"], site)
-    return [(when, -found[(index,)]["current"] * corner.vdd / timing.LEAKAGE_UNIT + 0.0)
-            for index, (_, when) in enumerate(states)]
+    transients = loads = 0
+
+    # side states screened on the smallest load
+    screen = screen_points(arcs)
+    screened = {}
+    if screen:
+        screened, _, runs = measure(cell, spec, arcs, corner, netlist, pins, screen, states, folder / "screen",
+                                    site)
+        transients, loads = transients + runs, loads + 1
+    chosen = choose(arcs, screened)
+
+    # rest of the chosen rows
+    points = grid_points(arcs, chosen, screened)
+    figured, currents, runs = measure(cell, spec, arcs, corner, netlist, pins, points, states, folder / "grid",
+                                      site, known_of(screened))
+    transients, loads = transients + runs, loads + 1
+    figured.update(screened)
+
+    # each entry the largest over the row's chosen states
+    result = timing.CellResult(cell, lef_area(cell))
+    for number, arc in enumerate(arcs):
+        tables = {}
+        for edge in EDGES:
+            for name, key, unit in ((f"cell_{edge}", "delay", timing.TIME_UNIT),
+                                    (f"{edge}_transition", "slew", timing.TIME_UNIT),
+                                    (f"{edge}_power", "energy", timing.ENERGY_UNIT)):
+                tables[name] = timing.Table(GRID, [
+                    [max(figured[Point(number, state, edge, slew, load)][key]
+                         for state in chosen[(number, edge, slew)]) / unit
+                     for load in range(len(GRID.loads))]
+                    for slew in range(len(GRID.slews))])
+        result.arcs.append(timing.ArcResult(arc.related, arc.pin, arc.sense, **tables))
+
+    # Pin capacitance, input rise and fall apart, the largest over arcs and
+    # states. The screen holds both input edges where the chosen states of
+    # an arc are driven by one.
+    for point, value in figured.items():
+        if (point.slew, point.load) != PIN_POINT:
+            continue
+        arc = arcs[point.arc]
+        rise, fall = result.capacitance.get(arc.related, (0.0, 0.0))
+        capacitance = value["pin"] / timing.CAP_UNIT
+        if input_edge(arc.states[point.state], point.edge) == "rise":
+            rise = max(rise, capacitance)
+        else:
+            fall = max(fall, capacitance)
+        result.capacitance[arc.related] = (rise, fall)
+
+    result.leakage = [(when, -current * corner.vdd / timing.LEAKAGE_UNIT + 0.0)
+                      for (_, when), current in zip(states, currents)]
+    return result, transients, loads
 
 
 # ---- cells -------------------------------------------------------------------
@@ -352,35 +521,27 @@ def lef_area(cell):
 
 
 def jobs_for(specs, corners):
-    """(kind, cell, spec, arc, corner) of every ngspice job, in a fixed order."""
-    jobs = []
-    for corner in corners:
-        for cell, spec in specs.items():
-            for arc in cellarcs.arcs(spec):
-                jobs.append(("arc", cell, spec, arc, corner))
-            jobs.append(("leakage", cell, spec, None, corner))
-    return jobs
+    """(cell, spec, corner) of every ngspice job, the cells with most arcs first."""
+    order = sorted(specs, key=lambda cell: -sum(len(arc.states) for arc in cellarcs.arcs(specs[cell])))
+    return [(cell, specs[cell], corner) for cell in order for corner in corners]
 
 
 def characterise(specs, corners, workers=1, report=print):
     """{corner name: [CellResult]} for every cell, given {name: spec}, at every corner."""
     cells = list(specs)
-    areas = {cell: lef_area(cell) for cell in cells}
+    for cell in cells:
+        lef_area(cell)
 
     def work(job):
-        kind, cell, spec, arc, corner = job
+        cell, spec, corner = job
         started = time.monotonic()
         netlist = EXTRACTED / f"{cell}.spice"
-        pins = ports(cell, spec, netlist, _site(cell, corner, arc))
-        if kind == "leakage":
-            folder = RUNS / corner.name / cell / "leakage"
-            value = characterise_leakage(cell, spec, corner, netlist, pins, folder)
-        else:
-            folder = RUNS / corner.name / cell / f"{arc.related}_{arc.pin}"
-            value = characterise_arc(cell, arc, corner, netlist, pins, folder)
-        report(f"{corner.name:<4} {cell:<14} {kind if arc is None else arc.related + '->' + arc.pin:<10} "
-               f"{time.monotonic() - started:6.1f} s")
-        return value
+        pins = ports(cell, spec, netlist, _site(cell, corner))
+        result, transients, loads = characterise_cell(cell, spec, corner, netlist, pins,
+                                                      RUNS / corner.name / cell)
+        report(f"{corner.name:<4} {cell:<14} {transients:4d} transients {loads:2d} loads "
+               f"{time.monotonic() - started:7.1f} s")
+        return result
 
     jobs = jobs_for(specs, corners)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -391,22 +552,15 @@ def characterise(specs, corners, workers=1, report=print):
             pool.shutdown(cancel_futures=True)
             raise
 
-    results = {corner.name: {cell: timing.CellResult(cell, areas[cell]) for cell in cells} for corner in corners}
-    for (kind, cell, spec, arc, corner), outcome in zip(jobs, outcomes):
-        result = results[corner.name][cell]
-        if kind == "leakage":
-            result.leakage = outcome
-            continue
-        arc_result, capacitance = outcome
-        result.arcs.append(arc_result)
-        rise, fall = result.capacitance.get(arc.related, (0.0, 0.0))
-        result.capacitance[arc.related] = (max(rise, capacitance["rise"]), max(fall, capacitance["fall"]))
+    results = {corner.name: {} for corner in corners}
+    for (cell, _, corner), result in zip(jobs, outcomes):
+        results[corner.name][cell] = result
     for corner_name, corner_results in results.items():
         for result in corner_results.values():
             for name, (rise, fall) in result.capacitance.items():
                 if not (math.isfinite(rise) and math.isfinite(fall)) or rise <= 0 or fall <= 0:
                     raise BuildError(f"{result.name} pin {name} at {corner_name}: no positive capacitance")
-    return {name: list(corner_results.values()) for name, corner_results in results.items()}
+    return {name: [corner_results[cell] for cell in cells] for name, corner_results in results.items()}
 
 
 def libraries(cells, workers=1, folder=None, report=print):

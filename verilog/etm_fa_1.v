@@ -45,12 +45,12 @@ module etm_fa_1 (
     assign SUM = A ^ B ^ CIN;
 
     specify
-        (A => COUT) = (0.569, 0.649);
+        (A => COUT) = (0.569, 0.650);
         (B => COUT) = (0.607, 0.637);
-        (CIN => COUT) = (0.258, 0.398);
-        (A => SUM) = (0.451, 0.479);
-        (B => SUM) = (0.511, 0.547);
-        (CIN => SUM) = (0.323, 0.408);
+        (CIN => COUT) = (0.258, 0.399);
+        (A => SUM) = (0.451, 0.480);
+        (B => SUM) = (0.512, 0.548);
+        (CIN => SUM) = (0.323, 0.409);
     endspecify
 endmodule
 `endcelldefine

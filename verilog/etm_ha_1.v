@@ -42,10 +42,10 @@ module etm_ha_1 (
     assign SUM = A ^ B;
 
     specify
-        (A => COUT) = (0.225, 0.176);
+        (A => COUT) = (0.226, 0.176);
         (B => COUT) = (0.199, 0.152);
-        (A => SUM) = (0.281, 0.313);
-        (B => SUM) = (0.283, 0.325);
+        (A => SUM) = (0.282, 0.314);
+        (B => SUM) = (0.283, 0.326);
     endspecify
 endmodule
 `endcelldefine

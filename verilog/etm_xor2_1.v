@@ -39,7 +39,7 @@ module etm_xor2_1 (
 
     specify
         (A => X) = (0.243, 0.278);
-        (B => X) = (0.255, 0.293);
+        (B => X) = (0.256, 0.294);
     endspecify
 endmodule
 `endcelldefine

@@ -24,18 +24,19 @@ def adder():
 
 def main():
     spec = adder()
-    arc = next(item for item in arcs.arcs(spec) if item.related == "A" and item.pin == "SUM")
+    every = arcs.arcs(spec)
+    number = next(index for index, item in enumerate(every) if item.related == "A" and item.pin == "SUM")
     netlist = characterise.EXTRACTED / f"{CELL}.spice"
     pins = characterise.ports(CELL, spec, netlist, CELL)
     corner = timing.corner("tt")
     seconds = {}
 
-    # one point against the whole grid of one state: the difference is 24 transients
-    for label, points in (("one", [characterise.Point(0, 2, 2)]),
-                          ("grid", [characterise.Point(0, slew, load) for slew in range(5) for load in range(5)])):
+    # one point against the whole grid of one state and edge: the difference is 24 transients
+    grid = [characterise.Point(number, 0, "rise", slew, load) for slew in range(5) for load in range(5)]
+    for label, points in (("one", [characterise.Point(number, 0, "rise", 2, 2)]), ("grid", grid)):
         folder = characterise.RUNS / "cost" / label
         started = time.monotonic()
-        characterise.run(characterise.arc_deck(CELL, arc, corner, netlist, pins, points), folder, CELL)
+        characterise.run(characterise.cell_deck(CELL, spec, every, corner, netlist, pins, points), folder, CELL)
         seconds[label] = time.monotonic() - started
 
     per_transient = (seconds["grid"] - seconds["one"]) / 24

@@ -27,7 +27,7 @@ The timing arcs are derived from each output's function. An input forms an
 arc with an output where some state of the other inputs (a side state) makes
 the output follow it, and the sense is positive, negative or non-unate from
 the edges over all such states. The tables carry no ``when``, so each entry
-is that of the slowest side state.
+is the largest over the side states that section 3 runs at its point.
 
 ``make characterise`` (``python -m etchmargin characterise``) writes
 ``build/lib/``, and ``make views`` copies the libraries into ``lib/``.
@@ -36,11 +36,12 @@ is that of the slowest side state.
 ======
 
 The tables are 5 by 5, indexed by input slew (20% to 80%) and output load.
-The routed block does not exist yet, so the ranges are set by the cells it
-will hold. The smallest slew is that of a strong driver on a short wire. The
-largest, 1.5 ns, is above the 0.94 to 1.05 ns slew of etm_inv_1 itself
-driving 0.1 pF at ss. The loads run from a bare pin through one etm_inv_1
-input (2.49 fF at tt) up to about 40 inverter inputs. Both axes are close to
+The ranges were set by the cells before the routed block existed, and they
+have not been compared with the slews and loads of that block since. The
+smallest slew is that of a strong driver on a short wire. The largest,
+1.5 ns, is above the 0.94 to 1.05 ns slew of etm_inv_1 itself driving
+0.1 pF at ss. The loads run from a bare pin through one etm_inv_1 input
+(2.49 fF at tt) up to about 40 inverter inputs. Both axes are close to
 geometric.
 
 =====  ==================================
@@ -53,63 +54,85 @@ load   0.0005, 0.002, 0.008, 0.03, 0.1 pF
 3 Measures
 ==========
 
-The input is driven by a straight ramp whose 0% to 100% time is the slew
-divided by 0.6, and the output is loaded by a capacitor alone. One transient
-holds both input edges. Delays are taken at 50% of VDD and slews from 20% to
-80%. The output must settle within 10% of its rail before the next edge and
-at the end, or the run fails.
+Each transient measures one output edge of one arc in one side state. It
+starts from the operating point of the input state before the edge, so
+every edge starts from a settled cell, and the input then moves by a
+straight ramp whose 0% to 100% time is the slew divided by 0.6. The
+measured output carries a capacitor alone and every other output 1 aF.
+Delays are taken at 50% of VDD and slews from 20% to 80%, each at the first
+crossing after the input edge. The output must end within 10% of its rail,
+or the point runs again as set out in section 4.
 
 =================  ==========================================================
 figure             measure
 =================  ==========================================================
-delay, slew        first crossings after each input edge
-internal energy    charge from VPWR over the edge's window times VDD, less the
-                   leakage over the window, less C VDD^2 of the load when the
+delay, slew        first crossings after the input edge
+internal energy    charge from VPWR over the window times VDD, less the
+                   static current of the final input state over the window,
+                   less C VDD V of the load at the end of the window when the
                    output rises
-pin capacitance    charge from the input source over an edge, over VDD, at the
-                   grid centre, rise and fall apart, the largest over the
-                   output arcs of the pin
+pin capacitance    charge from the input source over the window, over VDD, at
+                   slew 0.1 ns and load 0.5 fF, rise and fall apart, the
+                   largest over the output arcs and side states of the pin
 leakage            operating point of every input state, current from VPWR
                    times VDD
 =================  ==========================================================
 
 Body ties follow the supplies (VPB on VPWR, VNB on VGND), so body current is
-counted with VPWR. Side states are screened before the grid. An arc with at
-most two side states runs the full grid for each. An arc with more runs every
-state at the grid centre first, and the full grid then runs for the two
-slowest states of each output edge. Each table entry is the larger of those
-states.
+counted with VPWR. Taking C VDD V with the output voltage V as measured
+keeps the load's charge that is still on its way out of the internal
+energy, and taking the static current from an operating point keeps the
+tail of that charge out of the leakage, so the energy does not depend on
+how long the window is.
+
+An arc with one or two side states runs its full grid in each. An arc with
+more states is screened first. Every state runs at every slew on the
+smallest load, where the states differ most, and each slew row of the grid
+then runs, for each output edge, the state of the longest delay and the
+state of the longest output slew at that row's screen point (one state
+where they agree). The screen points stand as the grid's first column.
+Each table entry is the largest over the states run at its point. The row
+matters because the order of the states changes with the slew. At
+1.5 ns, CIN to SUM of etm_fa_1 is 10% slower in a state that is not the
+slowest at 0.1 ns.
 
 4 Jobs
 ======
 
-One ngspice process runs one arc at one corner, single-threaded, with its
-whole grid unrolled in one control block so that the models load once. The
-screening of an arc with more than two side states is a second process,
-because the choice of states is made in Python between the two. Leakage is
-one process a cell and corner. Every process has its own folder under
-``build/characterise/CORNER/CELL/``, and the processes run on a pool of
-workers whose count is the ``-j`` of make (``make -j4 characterise``), or one
-without it. Runs with one and with three workers wrote byte-identical
-libraries, equal to the committed ones.
+Each cell at each corner is one job of at most two ngspice processes, one
+for the screen and one for the grid and the leakage states, each
+single-threaded, with every transient unrolled in one control block so
+that the models load once a process. The inputs are piecewise-linear
+sources and the loads are capacitors that the control block alters between
+transients, so no transient needs a reset of the circuit (a reset cost
+73 ms on the extracted etm_fa_1). Every process has its own folder under
+``build/characterise/CORNER/CELL/``. The jobs run on a pool of workers whose
+count is the ``-j`` of make (``make -j4 characterise``), or one without it,
+the cells of most side states first.
 
-The transient step is bounded from above by a tenth of the faster output
-edge of the grid point before it on the next smaller load, between 2 ps and
-50 ps, because output edges only slow down as the load grows. The first
-load of each slew row runs at 2 ps. Against a run at 2 ps everywhere, no
-entry of the etm_inv_1 tables moved by more than 0.5% or 2 ps at either
-corner. ``python benches/characterise/transient_cost.py`` gave the cost of a
-transient of the extracted kit full adder as 0.80 s with a 2 ps step and
-longer settling windows, 0.59 s with the present windows and
-the 2 ps step, and 0.20 s with the present step rule.
+The longest time step of a transient is a fifth of the output slew of a
+neighbouring point, between 2 ps and 50 ps. The neighbour is the same
+state on the next smaller load or slew, or else another state of the arc
+at the same point, because output edges only slow down as the load or the
+slew grows. The window after the input ramp is twice the time that the
+neighbour took from the end of its ramp to its last crossing of VDD/2 and
+the end of its slew, at least 0.5 ns, plus 30 ps per fF of load. A point
+with no neighbour runs at 2 ps in a 1 ns window. The last crossing, not
+the first, sizes the window, because a CPL output can cross VDD/2, turn
+back and settle later. When the output still ends more than 10% from its
+rail, the point runs again with twice the time after the ramp, at most
+three times in all, and a point that misses after the third fails the
+run.
 
-The arc decks use the gear integration method with a transient tolerance
-(trtol) of 1 and a current tolerance (abstol) of 1 nA, and solve with KLU,
-which ran an arc of etm_ha_1 in 23 s instead of 31 s with the same results
-to the digits printed. At the default of
-1 pA the RC-extracted CPL cells stopped with a time step too small just
-after an input edge at the slowest slew. The operating points of the
-leakage decks keep the default tolerance.
+The decks use the gear integration method with a transient tolerance
+(trtol) of 1, a current tolerance (abstol) of 1 nA and a charge tolerance
+(chgtol) of 0.01 fC, and solve with KLU. At the default abstol of 1 pA the
+RC-extracted CPL cells stopped with a time step too small just after an
+input edge at the slowest slew. At the default chgtol of 10 fC, more than a
+small load ever holds, the truncation error of the output node went
+unchecked, and the slew of B to COUT of etm_fa_1 at 1.5 ns and 2 fF came out
+10.7% short of a run at a 0.5 ps step. The leakage states run at the default
+abstol of 1 pA.
 
 5 Verilog path delays
 =====================
@@ -130,68 +153,125 @@ to simulate, and it asks no stated bench of it, so none is given.
 7 Runs
 ======
 
-The times below were measured on this machine (8 cores, Intel Xeon, shared
-with other runs at the time) by ``python -m etchmargin characterise
---jobs 2``, which prints each job's time, for the five cells drawn so far.
-The whole run took 9 min 50 s. A model load takes about 4 s, so the leakage
-jobs are almost all load.
+7.1 Cost per cell
+-----------------
 
-==========  ============  ======  ======
-cell        job           tt (s)  ss (s)
-==========  ============  ======  ======
-etm_inv_1   A to Y        5.4     4.6
-etm_inv_1   leakage       4.5     3.8
-etm_tap_1   leakage       3.8     3.9
-etm_xor2_1  A to X        20.5    17.1
-etm_xor2_1  B to X        20.6    16.9
-etm_xor2_1  leakage       4.3     3.7
-etm_ha_1    A to COUT     14.5    12.5
-etm_ha_1    B to COUT     14.2    12.9
-etm_ha_1    A to SUM      20.0    20.4
-etm_ha_1    B to SUM      25.0    19.4
-etm_ha_1    leakage       4.8     4.0
-etm_fa_1    A to COUT     50.8    47.7
-etm_fa_1    B to COUT     48.8    48.9
-etm_fa_1    CIN to COUT   53.6    38.9
-etm_fa_1    A to SUM      118.8   90.4
-etm_fa_1    B to SUM      115.7   95.4
-etm_fa_1    CIN to SUM    108.6   95.3
-etm_fa_1    leakage       4.5     4.2
-==========  ============  ======  ======
+The table below was measured on this machine (8 cores, AMD EPYC, shared
+with other runs at the time) by ``taskset -c 0,1 .venv/bin/python -m
+etchmargin characterise --jobs 2``, which prints the transients, the model
+loads and the seconds of each job. The whole run took 3 min 35 s on the two
+cores, 427 job-seconds, and wrote libraries byte-identical to those of a
+``make -j2 characterise`` run without ``taskset``. The first method, timed
+the same way on cores 6 and 7 from the same netlists, took 10 min 50 s and
+1,296 job-seconds. A first-method transient held two edges, so its count is
+given in edges.
 
-etm_fa_1 takes 501 s at tt and 421 s at ss, 15.4 core-minutes in all. Its
-COUT arcs run 50 transients on one model load (about 0.9 s a transient) and
-its SUM arcs screen four side states and then run 50 transients, on two
-loads (about 2 s a transient). The RC-extracted CPL cells cost far more
-than etm_inv_1, whose arc spends about 1 s on 25 transients.
+============  ======================  =================  ===================
+cell          edges, first / now      loads, first/now   seconds tt / ss,
+                                                         first / now
+============  ======================  =================  ===================
+etm_fa_1      924 / 561 (tt)          10 / 2             465 / 124,
+              924 / 587 (ss)                             483 / 130
+etm_ha_1      300 / 300               5 / 1              76 / 33, 77 / 30
+etm_xor2_1    200 / 200               3 / 1              46 / 19, 45 / 19
+etm_inv_1     50 / 50                 2 / 1              9 / 5, 11 / 6
+etm_inv_4     50 / 50                 2 / 1              11 / 8, 13 / 7
+etm_buf_2     50 / 50                 2 / 1              16 / 7, 15 / 6
+etm_conb_1    0 / 0                   1 / 1              5 / 5, 6 / 5
+etm_tap_1     0 / 0                   1 / 1              4 / 6, 6 / 5
+etm_fill_1    0 / 0                   1 / 1              4 / 6, 5 / 6
+============  ======================  =================  ===================
 
-The cells not drawn yet are extrapolated from the transients and model
-loads that their arcs need, counted from their functions, and from the
-measured etm_fa_1, which averages 1.3 s a transient over its arcs. The
-other full adders are taken as etm_fa_1, and etm_cmpr42_1 (about 70
-devices, an estimate) at twice its cost a transient.
+A model load takes 5 to 6 s. The cells without arcs are a load each and
+nothing more, 33 of the 427 job-seconds.
 
-============  ====  ===========  ===========  ================
-cell          arcs  transients   model loads  s per corner
-============  ====  ===========  ===========  ================
-etm_inv_1     1     25           2            10 (measured)
-etm_inv_4     1     25           2            10
-etm_buf_2     1     25           2            10
-etm_conb_1    0     0            1            4
-etm_tap_1     0     0            1            4 (measured)
-etm_fill_1    0     0            1            4
-etm_xor2_1    2     100          3            41 (measured)
-etm_ha_1      4     150          5            74 (measured)
-etm_fa_1      6     312          10           461 (measured)
-etm_fa_1w     6     312          10           461
-etm_fa_2      6     312          10           480
-etm_cmpr42_1  13    794          27           2,170
-============  ====  ===========  ===========  ================
+7.2 What each change did
+------------------------
 
-The sum is about 3,730 s a corner, so tt and ss together take about 124
-core-minutes, or about 62 minutes on 2 cores. This is over the 13 minutes
-that the CI plan gives characterisation for 12 cells on 2 cores by a factor
-of nearly five, and over the whole 60-minute CI limit on its own.
-etm_cmpr42_1 takes more than half. The overrun is an open item of the CI
-plan (``etm:ci:characterise_time`` in ``signoff/pending``), to be met by a
-change of method, not by dropping work from CI.
+The changes were made one after another and timed on the extracted
+etm_fa_1 with copies of the characteriser in a scratch folder, whose
+constants were changed between runs. Those runs are not part of the
+project, and a change was not always timed on its own. What each showed is
+listed below.
+
+* One deck for all the arcs of a cell, with altered sources in place of a
+  reset, took etm_fa_1 from 10 model loads a corner to 2. It was not
+  compared with the tables on its own.
+* Single-edge transients from the operating point make a delay independent
+  of the window. With two edges in one transient, a 0.7 ns settling time
+  moved a delay of A to SUM at ss by 6.5%, because the second edge started
+  from a cell that had not settled.
+* Screening per slew row, in place of the two slowest states at the
+  centre, cut a SUM arc of etm_fa_1 from 208 edges (4 states on the whole
+  grid) to about 88. Choosing one state at the centre alone had missed
+  the slowest state at 1.5 ns by up to 10% on CIN to SUM.
+* The charge tolerance of 0.01 fC cost 16% on B to COUT of etm_fa_1
+  (22.4 s against 26.1 s of ngspice time for 100 edges) and brought its
+  worst slew from 10.5% to 0.7% of a run at a 0.5 ps step.
+* A step of a third of the neighbour's slew in place of a tenth took
+  etm_fa_1 at tt from 160 s to 112 s of ngspice time on one core, and
+  moved no delay by more than 0.12% and no slew by more than 1.9%. A fifth
+  was kept.
+
+Against the libraries of the first method, committed before this change,
+``python benches/characterise/compare_tables.py OLD.lib NEW.lib`` gives the
+largest changes below. No delay moved by more than 0.8% at tt. The energies
+that moved by more than a few percent are either near zero or taken in
+another side state, because an entry is now that of the states chosen by
+delay and slew in its row. The energy of a state can differ by a factor of
+two from its neighbour's, and the first method's energy at 0.1 pF was
+short by up to 25 fJ where its window ended before the load had charged.
+The leakage of etm_conb_1 is below 1e-16 W, which is solver noise.
+
+=================  ==============  ============================================
+table              tt / ss         entry
+=================  ==============  ============================================
+cell_rise          0.58% / 0.46%   xor2_1 B->X, ha_1 B->SUM, at 0.01 ns, 0.1 pF
+cell_fall          0.76% / 3.21%   ha_1 A->COUT at 0.01 ns, 0.1 pF
+rise_transition    1.90% / 1.84%   ha_1 B->SUM at 1.5 ns, 0.5 fF
+fall_transition    1.60% / 1.92%   inv_4 A->Y, ha_1 A->SUM
+rise_power         50% / 35 times  fa_1 CIN->SUM row 0.4 ns (-0.038 pJ);
+                                   ha_1 B->COUT at ss, 0.1 pF (0.0009 pJ before)
+fall_power         184% / 26%      inv_1 A->Y (0.00002 pJ); fa_1 A->SUM
+                                   (-0.025 pJ at most)
+pin capacitance    0.15% / 0.20%   inv_1 A
+leakage            0.00%           every cell but etm_conb_1
+=================  ==============  ============================================
+
+``signoff run signoff/etchmargin.toml --only logic,liberty,arcs`` passed
+317 of 317 arcs items, 96 of 96 liberty items and 41 of 41 logic items on
+the new libraries.
+
+7.3 Twelve cells
+----------------
+
+The cells not drawn yet are estimated from the transients that their
+functions give under this method and from the measured cost of a transient
+of etm_fa_1, 0.20 s after its two loads. The count for etm_fa_1 from its
+function is 564 a corner against the 561 measured at tt, taking 1.2 states
+a screened row as measured. etm_fa_1w and etm_fa_2 have the function of
+etm_fa_1 and about its device count, so they are taken at its measured
+cost. etm_cmpr42_1 has 13 arcs of 8 or 16 side states, so its screen alone
+is 1,440 transients a corner and its grid about 620. At about 70 devices it
+is taken at twice the cost of a transient of etm_fa_1.
+
+============  ====  ===============  =====  =========================
+cell          arcs  transients       loads  seconds a corner
+                    a corner
+============  ====  ===============  =====  =========================
+nine cells                                  427 job-seconds, both
+                                            corners (measured)
+etm_fa_1w     6     about 570        2      127
+etm_fa_2      6     about 570        2      127
+etm_cmpr42_1  13    about 2,060      2      840
+============  ====  ===============  =====  =========================
+
+The sum is about 2,620 job-seconds, 44 core-minutes, against the 32 that
+the CI plan gives twelve cells, and etm_cmpr42_1 alone takes about 28
+against its line of 12. The screen of the compressor is the largest part.
+The next method is a screen in two steps for arcs of more than four side
+states: every state at the middle slew first, and then only the states
+within reach of the slowest at every other slew, which counts to about
+1,150 transients a corner for etm_cmpr42_1. The compact CPL layouts are
+expected to lower the cost of a transient as well. Until both are shown,
+the overrun stands in ``signoff/pending`` as ``etm:ci:characterise_time``.

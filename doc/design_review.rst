@@ -303,3 +303,70 @@ shape other than rails, wells and implants at least half the relaxed
 spacing from the side edges. The input pin column of etm_inv_1 is placed by
 that rule, so that its gate contact pad stays half of poly.2 (0.125 µm)
 from the left edge.
+
+3  Review of the layout, CI and energy changes
+==============================================
+
+The changes made after the first nine cells were measured (CPL cells as
+column lists, the CI plan on two cores with new characterisation and
+restore-deck methods, the energy split for multi-output events, the pin-box
+rules of the own checks, and a block with a fast final adder) were given
+one more independent read, with only the requirements, the whole library
+architecture and the change in hand. Five faults were shown, each with its
+case, and the library architecture was fixed. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the library architecture
+     - Covered by
+   * - R11
+     - A rule holding every pin box inside the cell box fails every cell,
+       because the VPWR and VGND pins ride their rails to y = 3.57 µm and
+       -0.24 µm and the VPB nwell reaches x = -0.19 µm, as in the kit's
+       cells.
+     - Blocks CI
+     - Signal pins inside their drawn shape and the cell box, supply and
+       well pin boxes equal to their rail and nwell shapes (section 10).
+     - Pending (etm:check:pin_boxes).
+   * - R12
+     - ABC's mapper skips multi-output cells, and the single-output cells
+       build only affine functions, so a carry-select multiplexer in the
+       block's final adder stays unmapped.
+     - Blocks CI
+     - The final adder is built by the platform's own techmap with no ABC
+       step, from etm_ha_1's COUT and etm_xor2_1 in a carry-increment
+       form, or from the CPL mux once it exists (section 12).
+     - Pending (etm:block:timing).
+   * - R13
+     - Nine cells took 34.9 core-minutes of characterisation on two cores,
+       and twelve at a third of that cost per cell would still take 25 to
+       32 minutes on two cores against a 16-minute line.
+     - Blocks CI
+     - About a sixth of the first cost per cell, 32 core-minutes for twelve
+       cells with etm_cmpr42_1 on a line of its own of 12 (section 13).
+     - The nine cells take 7.1 core-minutes against 21.6 before, measured
+       on two cores; the estimate for twelve is 44 core-minutes, so the
+       line is not met yet (Characterisation of the etm\_ cells, section 7;
+       etm:ci:characterise_time).
+   * - R14
+     - signoff runs each mismatch sample as a run of its own with a model
+       load of 4.5 to 6 s, so six CPL cells in decks of their own would make
+       about 198 runs and 15 to 20 minutes of loading.
+     - Blocks CI
+     - One settle deck and one DC deck, each cell driven from its own
+       sources over its own walk (section 9.2).
+     - The restore decks and the two-core CI run of the characterisation
+       document, section 7.
+   * - R15
+     - X1 rising on etm_cmpr42_1 with X2 = 1, X3 = 0, X4 = 1 and CIN = 0
+       switches SUM, COUT and CARRY, so halves would put 1.5 times the
+       event's energy in the Liberty.
+     - Wrong result
+     - The energy of each side state is shared among the outputs that
+       switch in it, in ``when`` tables (section 7).
+     - Pending (etm:liberty:energy_split).

@@ -31,26 +31,28 @@ def test_every_entry_is_read():
 def test_equal_files_change_nothing():
     found = tables.entries(SMALL, "small.lib")
     worst = tables.compare(found, found)
-    assert all(relative == 0 for relative, _, _ in worst.values())
+    assert all(relative == 0 and absolute == 0 for relative, _, absolute, _ in worst.values())
 
 
-@pytest.mark.parametrize("first, second, index, relative, change", [
-    (0.220, 0.110, 1, 1.2, 0.12),
-    (0.105, 0.300, 3, 0.5, 0.10),
+@pytest.mark.parametrize("first, second, relative, absolute", [
+    (0.220, 0.110, (1, 1.2), (1, 0.12)),
+    (0.105, 0.300, (3, 0.5), (3, 0.10)),
+    (0.160, 0.100, (1, 0.6), (3, -0.10)),
+    (0.100, 0.390, (3, 0.95), (3, 0.19)),
 ])
-def test_the_largest_relative_change_of_a_kind_is_kept(first, second, index, relative, change):
+def test_the_largest_change_of_a_kind_is_kept(first, second, relative, absolute):
     old = tables.entries(SMALL, "old")
     new = tables.entries(changed('values ("0.010, 0.100"', f'values ("0.010, {first}"').replace(
         '"0.020, 0.200"', f'"0.020, {second}"'), "new")
     found = tables.compare(old, new)["cell_rise"]
-    assert found[2][4] == index
-    assert found[:2] == (pytest.approx(relative), pytest.approx(change))
+    assert (found[1][4], found[0]) == (relative[0], pytest.approx(relative[1]))
+    assert (found[3][4], found[2]) == (absolute[0], pytest.approx(absolute[1]))
 
 
 def test_a_fall_is_reported_with_its_sign():
     old = tables.entries(SMALL, "old")
     new = tables.entries(changed("fall_capacitance : 0.0024", "fall_capacitance : 0.0012"), "new")
-    relative, change, _ = tables.compare(old, new)["fall_capacitance"]
+    relative, _, change, _ = tables.compare(old, new)["fall_capacitance"]
     assert relative == pytest.approx(0.5) and change == pytest.approx(-0.0012)
 
 
@@ -77,6 +79,6 @@ def test_command_fails_on_a_missing_file(tmp_path, capsys):
 def test_command_prints_each_kind(capsys):
     assert tables.main([str(CASES / "small.lib"), str(CASES / "small.lib")]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[0].split()[:2] == ["kind", "change"]
+    assert out[0].split()[:3] == ["kind", "relative", "entry"]
     assert {line.split()[0] for line in out[1:]} == {"cell_rise", "cell_fall", "rise_power", "rise_capacitance",
                                                      "fall_capacitance", "leakage"}

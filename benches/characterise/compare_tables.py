@@ -46,19 +46,27 @@ def entries(text, where):
 
 
 def compare(old, new):
-    """{kind: (relative change, absolute change, key)} of the largest relative change of each kind."""
+    """{kind: (relative, key, absolute, key)}: the largest relative and absolute change of each kind."""
     if set(old) != set(new):
         missing = sorted(set(old) ^ set(new))[0]
         raise Garbled(f"entry {missing} is in one file only")
     worst = {}
     for key, before in old.items():
-        after = new[key]
-        change = after - before
+        change = new[key] - before
         relative = abs(change) / abs(before) if before else (0.0 if change == 0 else float("inf"))
         kind = key[3]
-        if kind not in worst or relative > worst[kind][0]:
-            worst[kind] = (relative, change, key)
+        relative_worst, relative_key, absolute_worst, absolute_key = worst.get(kind, (-1.0, None, 0.0, None))
+        if relative > relative_worst:
+            relative_worst, relative_key = relative, key
+        if absolute_key is None or abs(change) > abs(absolute_worst):
+            absolute_worst, absolute_key = change, key
+        worst[kind] = (relative_worst, relative_key, absolute_worst, absolute_key)
     return worst
+
+
+def shown(key):
+    cell, pin, related, _, index = key
+    return f"{cell} {related}->{pin} [{index}]"
 
 
 # ---- report ------------------------------------------------------------------
@@ -73,10 +81,10 @@ def main(arguments):
     except (OSError, Garbled) as error:
         print(f"compare_tables: {error}", file=sys.stderr)
         return 1
-    print(f"{'kind':<17} {'change':>9} {'absolute':>11}  entry")
+    print(f"{'kind':<17} {'relative':>9}  {'entry':<28} {'absolute':>11}  entry")
     for kind in sorted(worst):
-        relative, change, (cell, pin, related, _, index) = worst[kind]
-        print(f"{kind:<17} {relative * 100:8.2f}% {change:11.4g}  {cell} {related}->{pin} [{index}]")
+        relative, relative_key, absolute, absolute_key = worst[kind]
+        print(f"{kind:<17} {relative * 100:8.2f}%  {shown(relative_key):<28} {absolute:11.4g}  {shown(absolute_key)}")
     return 0
 
 

@@ -34,7 +34,7 @@ VERILOG      := $(CELLS:%=build/verilog/%.v)
 MAG          := $(CELLS:%=build/mag/%.mag)
 
 .PHONY: all venv tech layout netlist abstract extract characterise verilog mag views test signoff check pending clean \
-        check-relaxed check-contacts check-template own-checks datasheets datasheets-commit
+        check-relaxed check-contacts check-template own-checks datasheets datasheets-commit restore-decks
 .DELETE_ON_ERROR:
 .SECONDARY: $(GDS)
 
@@ -176,6 +176,14 @@ signoff: all block-access
 	status=0; signoff run signoff/etchmargin.toml || status=$$?; \
 	$(STAMP) signoff end; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# ---- restore proof decks -----------------------------------------------------
+
+# The decks under benches/restore/ are committed. This target writes them
+# again from the cell specs, and pytest fails while a committed deck differs
+# from what the generator writes.
+restore-decks: venv
+	$(PYTHON) benches/restore/generate.py
 
 # ---- datasheets --------------------------------------------------------------
 

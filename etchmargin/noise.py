@@ -21,9 +21,10 @@ DETAILS    = "noise.csv"
 # The sweep must reach both rails to within this share of VDD.
 RAIL_TOLERANCE = 1e-3
 
-# curve_INPUT_SIDE_DIRECTION.txt, SIDE being deck inputs each with its level
-CURVE_NAME = re.compile(r"curve_([a-z]+)_((?:[a-z]+[01])*)_(up|down)\.txt\Z")
-SIDE_PART  = re.compile(r"([a-z]+)([01])")
+# curve_PREFIX_INPUT_SIDE_DIRECTION.txt: PREFIX names the instance, INPUT
+# the swept pin and SIDE each other input pin with its level (b0_cin1)
+CURVE_NAME = re.compile(r"curve_([a-z][a-z0-9]*)_([a-z][a-z0-9]*)((?:_[a-z][a-z0-9]*[01])*)_(up|down)\.txt\Z")
+SIDE_PART  = re.compile(r"_([a-z][a-z0-9]*)([01])(?=_|\Z)")
 
 
 # ---- curves ----------------------------------------------------------------
@@ -230,6 +231,8 @@ def _instance(words, where, number):
 
 @dataclass(frozen=True)
 class Sweep:
+    """One curve file: the instance, its swept input pin and the levels of its other inputs."""
+    prefix:    str
     input:     str
     side:      dict
     direction: str
@@ -237,7 +240,7 @@ class Sweep:
 
     @property
     def label(self):
-        side = " ".join(f"{node}={level}" for node, level in self.side.items())
+        side = " ".join(f"{pin}={level}" for pin, level in self.side.items())
         return f"{self.input} {self.direction} ({side})"
 
 
@@ -247,12 +250,29 @@ def sweeps(folder):
     for path in sorted(Path(folder).glob("curve_*")):
         match = CURVE_NAME.match(path.name)
         if not match:
-            raise BuildError("curve file name is not curve_INPUT_SIDE_up.txt or _down.txt", shown(path))
-        side = {node: int(level) for node, level in SIDE_PART.findall(match.group(2))}
-        found.append(Sweep(match.group(1), side, match.group(3), path))
+            raise BuildError("curve file name is not curve_PREFIX_INPUT_SIDE_up.txt or _down.txt", shown(path))
+        side = {pin: int(level) for pin, level in SIDE_PART.findall(match.group(3))}
+        found.append(Sweep(match.group(1), match.group(2), side, match.group(4), path))
     if not found:
         raise BuildError("no curve files", shown(folder))
     return found
+
+
+def check_sweeps(instances, found):
+    """Every curve belongs to an instance, sweeps one of its inputs and names all the others."""
+    by_prefix = {instance.prefix: instance for instance in instances}
+    for sweep in found:
+        instance = by_prefix.get(sweep.prefix)
+        if instance is None:
+            raise BuildError(f"curve of '{sweep.prefix}', which is no instance of the deck", shown(sweep.path))
+        inputs = [name.lower() for name in arcs.input_names(instance.cell)]
+        if sweep.input not in inputs:
+            raise BuildError(f"'{sweep.input}' is no input of {instance.cell.name}", shown(sweep.path))
+        others = sorted(name for name in inputs if name != sweep.input)
+        if sorted(sweep.side) != others:
+            named = ", ".join(sorted(sweep.side)) or "none"
+            raise BuildError(f"side inputs {named}, where {instance.cell.name} has {', '.join(others) or 'none'}",
+                             shown(sweep.path))
 
 
 def output_margins(instance, pin, tree, found, vdd):
@@ -262,9 +282,9 @@ def output_margins(instance, pin, tree, found, vdd):
     for related in arcs.input_names(instance.cell):
         others = [name for name in arcs.input_names(instance.cell) if name != related]
         for state in arcs.arc_states(tree, related, others):
-            levels = {instance.nodes[name]: level for name, level in state.side}
-            wanted = [sweep for sweep in found if sweep.input == instance.nodes[related]
-                      and all(sweep.side.get(side) == level for side, level in levels.items())]
+            levels = {name.lower(): level for name, level in state.side}
+            wanted = [sweep for sweep in found if sweep.prefix == instance.prefix
+                      and sweep.input == related.lower() and sweep.side == levels]
             for direction in ("up", "down"):
                 chosen = [sweep for sweep in wanted if sweep.direction == direction]
                 if not chosen:
@@ -300,6 +320,7 @@ def main(arguments=(), environment=None):
     try:
         instances = deck_instances(arguments[0])
         found = sweeps(folder)
+        check_sweeps(instances, found)
     except BuildError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

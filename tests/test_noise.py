@@ -189,7 +189,7 @@ def test_case_curve_reads():
 
 def test_missing_curve_file_fails(tmp_path):
     with pytest.raises(BuildError, match="curve file not found"):
-        noise.read_curve(tmp_path / "curve_a__up.txt")
+        noise.read_curve(tmp_path / "curve_inv_a_up.txt")
 
 
 @pytest.mark.parametrize(
@@ -218,9 +218,9 @@ def test_absent_column_fails():
 
 # ---- post script -----------------------------------------------------------
 
-# etm_xor2_1 on nodes a and b, with X on xor2_x. Each sweep follows the
+# etm_xor2_1 on its own nodes, with X on xor2_x. Each sweep follows the
 # function: X rises with A when B is low and falls when B is high.
-XOR_DECK = "xor2 case deck\nXxor2 a b 0 0 vdd vdd xor2_x etm_xor2_1\n.end\n"
+XOR_DECK = "xor2 case deck\nXxor2 xor2_a xor2_b 0 0 vdd vdd xor2_x etm_xor2_1\n.end\n"
 
 
 def xor_curves(folder, slow=None):
@@ -229,7 +229,7 @@ def xor_curves(folder, slow=None):
     for swept, side in (("a", "b"), ("b", "a")):
         for level in (0, 1):
             for direction in ("up", "down"):
-                name = f"curve_{swept}_{side}{level}_{direction}.txt"
+                name = f"curve_xor2_{swept}_{side}{level}_{direction}.txt"
                 middle = VDD / 2 + (0.1 if name == slow else 0.0)
                 outputs = tanh_curve(10, inputs, inverting=bool(level), middle=middle)
                 ordered = (inputs, outputs) if direction == "up" else (inputs[::-1], outputs[::-1])
@@ -249,7 +249,7 @@ def printed_figures(text):
 
 
 def test_post_prints_worst_margins_as_share_of_vdd(tmp_path, capsys):
-    xor_curves(tmp_path, slow="curve_b_a1_down.txt")
+    xor_curves(tmp_path, slow="curve_xor2_b_a1_down.txt")
     assert run_post(tmp_path) == 0
     figures = printed_figures(capsys.readouterr().out)
     vil, vih = hand_points(10)
@@ -261,23 +261,54 @@ def test_post_prints_worst_margins_as_share_of_vdd(tmp_path, capsys):
 
 def test_post_without_a_down_sweep_fails(tmp_path, capsys):
     xor_curves(tmp_path)
-    (tmp_path / "curve_a_b1_down.txt").unlink()
+    (tmp_path / "curve_xor2_a_b1_down.txt").unlink()
     assert run_post(tmp_path) == 1
     assert "no down sweep of A with B=1" in capsys.readouterr().err
 
 
 def test_post_with_garbled_curve_fails(tmp_path, capsys):
     xor_curves(tmp_path)
-    shutil.copy(CASES / "not_a_number.txt", tmp_path / "curve_b_a0_up.txt")
+    shutil.copy(CASES / "not_a_number.txt", tmp_path / "curve_xor2_b_a0_up.txt")
     assert run_post(tmp_path) == 1
     assert "not a number" in capsys.readouterr().err
 
 
 def test_post_with_misnamed_curve_fails(tmp_path, capsys):
     xor_curves(tmp_path)
-    shutil.copy(CASES / "good.txt", tmp_path / "curve_a_b2_up.txt")
+    shutil.copy(CASES / "good.txt", tmp_path / "curve_xor2_a_b2_up.txt")
     assert run_post(tmp_path) == 1
     assert "curve file name" in capsys.readouterr().err
+
+
+def test_curve_names_with_digits_in_prefix_and_pins():
+    match = noise.CURVE_NAME.match("curve_cmpr42_x1_x20_x31_x41_cin0_down.txt")
+    assert match
+    side = dict(noise.SIDE_PART.findall(match.group(3)))
+    assert (match.group(1), match.group(2), match.group(4)) == ("cmpr42", "x1", "down")
+    assert side == {"x2": "0", "x3": "1", "x4": "1", "cin": "0"}
+
+
+def test_curve_of_one_input_cell_has_no_side(tmp_path):
+    shutil.copy(CASES / "good.txt", tmp_path / "curve_inv_a_up.txt")
+    (sweep,) = noise.sweeps(tmp_path)
+    assert (sweep.prefix, sweep.input, sweep.side, sweep.direction) == ("inv", "a", {}, "up")
+
+
+@pytest.mark.parametrize(
+    "name, fragment",
+    [
+        ("curve_xnor2_a_b0_up.txt",   "'xnor2', which is no instance"),
+        ("curve_xor2_c_a0_up.txt",    "'c' is no input of etm_xor2_1"),
+        ("curve_xor2_a_up.txt",       "side inputs none, where etm_xor2_1 has b"),
+        ("curve_xor2_a_b0_c1_up.txt", "side inputs b, c, where etm_xor2_1 has b"),
+        ("curve_xor2_a_a0_up.txt",    "side inputs a, where etm_xor2_1 has b"),
+    ],
+)
+def test_post_with_stray_curve_fails(tmp_path, capsys, name, fragment):
+    xor_curves(tmp_path)
+    shutil.copy(CASES / "good.txt", tmp_path / name)
+    assert run_post(tmp_path) == 1
+    assert fragment in capsys.readouterr().err
 
 
 def test_post_with_unknown_cell_fails(tmp_path, capsys):
@@ -330,7 +361,7 @@ def test_inverter_margins_match_ngspice_derivative(tmp_path, capsys):
     assert set(reference) == {"ref_vil", "ref_vih", "ref_vol", "ref_voh"}
 
     for direction in ("up", "down"):
-        curve = noise.read_curve(tmp_path / f"curve_a__{direction}.txt")
+        curve = noise.read_curve(tmp_path / f"curve_inv_a_{direction}.txt")
         measured = noise.margins(curve.inputs, curve.output("v(y)"), VDD)
         assert measured.vil == pytest.approx(reference["ref_vil"], abs=0.002)
         assert measured.vih == pytest.approx(reference["ref_vih"], abs=0.002)
@@ -350,10 +381,38 @@ def test_dc_deck_instances():
     found = {instance.prefix: instance for instance in noise.deck_instances(DC_DECK)}
     assert sorted(found) == ["fa", "ha", "xor2"]
     assert found["fa"].cell.name == "etm_fa_1"
-    assert found["fa"].nodes["CIN"] == "c"
+    assert found["fa"].nodes["CIN"] == "fa_cin"
     assert found["ha"].cell.name == "etm_ha_1"
     assert found["ha"].nodes["SUM"] == "ha_sum"
-    assert found["xor2"].nodes["A"] == "a"
+    assert found["xor2"].nodes["A"] == "xor2_a"
+
+
+def deck_curves(folder, deck_text):
+    """Every curve file that the DC deck's control block names, with its output columns."""
+    names = dict(re.findall(r"(?m)^set (\w+)_curves = \( (.*) \)$", deck_text))
+    writes = re.findall(r"(?m)^\s*wrdata curve_(\w+)_\{\$\1_curves\[\$&index\]\}_(up|down)\.txt (.*)$", deck_text)
+    assert names and writes
+    inputs = sweep()
+    written = []
+    for prefix, direction, outputs in writes:
+        for middle in names[prefix].split():
+            path = folder / f"curve_{prefix}_{middle}_{direction}.txt"
+            columns = {column: tanh_curve(10, inputs) for column in outputs.split()}
+            write_curve(path, inputs, columns)
+            written.append(path.name)
+    return written
+
+
+def test_post_reads_every_curve_the_dc_deck_writes(tmp_path, capsys):
+    text = DC_DECK.read_text()
+    written = deck_curves(tmp_path, text)
+    assert len(written) == len(set(written)) == 2 * (4 + 4 + 12)
+    deck = tmp_path / "dc.sp"
+    deck.write_text(text)
+    assert noise.main([str(deck)], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)}) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert sorted(figures) == sorted(f"{output}_nm_{side}" for output in
+                                     ("xor2_x", "ha_sum", "ha_cout", "fa_sum", "fa_cout") for side in ("low", "high"))
 
 
 def test_static_current_divides_by_each_cell_device_count():

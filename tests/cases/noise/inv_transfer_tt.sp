@@ -19,10 +19,10 @@ set wr_vecnames
 
 * curves at the bench's 5 mV step, for the noise-margin script
 dc va 0 1.8 5m
-wrdata curve_a__up.txt v(y)
+wrdata curve_inv_a_up.txt v(y)
 destroy
 dc va 1.8 0 -5m
-wrdata curve_a__down.txt v(y)
+wrdata curve_inv_a_down.txt v(y)
 destroy
 
 * a ten times finer sweep, differentiated by ngspice

@@ -114,7 +114,15 @@ Blo_ramp   lo_ramp   0  V = max(max(v(fast_lo), v(fast_heavy_lo)), max(v(slow_lo
 * At the default reltol the outputs wander by a tenth of a millivolt at 1 us,
 * which would be read as their error, so the run is held to 1e-5.
 .option reltol=1e-5
-.tran 1p {ramp_slow+settle} 0 10n
+
+* The breakpoints of this pulse train hold the step to 10 ns from 20 ns to
+* 1.1 us, where hold_l decays and the release and fast cases are judged. The
+* flat 100 us of the slow ramp then take steps of up to 500 ns, which cuts the
+* run time by more than half. The first 20 ns stay free of breakpoints,
+* because each one drops the integration to first order, and there that moved
+* the release settle time at ss by 0.16 %.
+Vpace  pace  0  pulse(0 1 20n 4n 4n 1n 10n 109)
+.tran 1p {ramp_slow+settle} 0 500n
 
 .meas tran conb_hi_low_error   max v(hi_error)
 .meas tran conb_lo_high_error  max v(lo_error)

@@ -77,6 +77,17 @@ Each output is judged over the 10 ns before 1 µs after VDD reaches its
 level, as its distance from its rail in shares of VDD. The settle time runs
 from VDD at 90 % until every output of a case is within 10 % of its rail.
 
+The transient runs at a relative tolerance of 1e-5. Its step is held to
+10 ns from 20 ns to 1.1 µs by the breakpoints of a pulse train, and may grow
+to 500 ns over the rest of the slow ramp, where every node follows VDD
+slowly. A run takes about 1.4 s of ngspice time, against 3.4 s with a 10 ns
+limit over the whole run (median of the 30 samples in
+``signoff run signoff/etchmargin.toml --only spec``). The settle times, the
+highest LO and hold_l are the same in both to the digits of section 2.2,
+and hold_l moves by less than 0.07 % in every sample. The HI and LO
+distances, near 1e-7 of VDD and below the tolerance of the run, move by up
+to 59 % with the step.
+
 2.2 Results
 -----------
 
@@ -87,8 +98,8 @@ same with ``--corner ss`` gave the figures below. Each command also runs the
 =================================  ============  =======  =======  =============  =============
 figure                             limit         tt       ss       30 samples tt  30 samples ss
 =================================  ============  =======  =======  =============  =============
-HI distance from VDD (VDD)         at most 0.01  8.0e-08  1.4e-07  9.4e-08        1.5e-07
-LO distance from VGND (VDD)        at most 0.01  3.0e-08  3.8e-08  6.3e-08        9.1e-08
+HI distance from VDD (VDD)         at most 0.01  6.8e-08  1.2e-07  8.2e-08        1.5e-07
+LO distance from VGND (VDD)        at most 0.01  2.4e-08  3.8e-08  3.0e-08        5.2e-08
 settle time (ns)                   at most 10    2.41     4.32     3.70           7.30
 highest LO during a ramp (VDD)     none          0.602    0.658    0.701          0.758
 hold_l 1 µs after release (V)      none          0.332    0.311    0.418          0.397
@@ -118,14 +129,14 @@ hand figure below.
 =========  =========================  =========  ==========================================================================================
 condition  hand                       testbench  command
 =========  =========================  =========  ==========================================================================================
-tt, 25 C   n × 59.16 mV, so n = 1.34  79.1 mV    ``signoff sim signoff/etchmargin.toml conb_powerup --corner tt``
-tt, 100 C  1.34 × 74.04 mV = 99.0 mV  98.2 mV    ``signoff sim signoff/etchmargin.toml conb_powerup --corner tt --at temp=100 --samples 0``
+tt, 25 C   n × 59.16 mV, so n = 1.34  79.2 mV    ``signoff sim signoff/etchmargin.toml conb_powerup --corner tt``
+tt, 100 C  1.34 × 74.04 mV = 99.0 mV  98.4 mV    ``signoff sim signoff/etchmargin.toml conb_powerup --corner tt --at temp=100 --samples 0``
 =========  =========================  =========  ==========================================================================================
 
 The testbench is within 1 % of the hand figure at 100 C. A drop of the
 wrong sign, or twice too large or too small, would give an n outside the
 range of 1 to 2 of a bulk device or miss the 100 C figure. The ss corner,
-also at 100 C, gives 88.2 mV and so n = 1.19. At 79 mV a decade, hold_l
+also at 100 C, gives 88.4 mV and so n = 1.19. At 79 mV a decade, hold_l
 would take about 0.9 ms to fall from 0.33 V at 1 µs to 0.1 V.
 
 3 Layout

@@ -169,12 +169,18 @@ Where the two runs differ, both figures are given.
      - All CPL cells in one settle deck and one DC deck, mismatch samples
        on the settle row only, and a build for each ``[[fault]]`` that
        remakes only what its patch touches (section 9.2).
-     - benches/restore/settle.sp and dc.sp hold both CPL cells, so a run
+     - benches/restore/settle.sp and dc.sp hold every CPL cell, so a run
        loads the models once, and the 30 mismatch samples run on the settle
-       rows only. ``signoff run signoff/etchmargin.toml`` took 75 s on this
-       machine's 8 cores with the 30-sample rows, of which the spec group
-       took 55 s. Each of the five planted faults rebuilds only the file its
-       patch touches.
+       rows only. Each cell is driven from its own inputs over its own walk
+       of n × 2^n edges and its own sweeps, so a run lasts as long as the
+       walk and the sweeps of the cell with the most inputs (Restore proof
+       benches, section 1). ``time signoff run signoff/etchmargin.toml
+       --only spec`` took 160 s on two cores, against 381 s with the
+       earlier decks on shared inputs. With etm_fa_1w, etm_fa_2 and
+       etm_cmpr42_1 the spec group is estimated at about 49 minutes on two
+       cores (Restore proof benches, section 3), which is open as
+       etm:ci:restore_time. Each of the five planted faults rebuilds only
+       the file its patch touches.
    * - R9
      - Magic's latch-up rules want every diffusion within 15 µm of a tap
        contact, so a tapless cell between two taps can be at most about

@@ -118,7 +118,7 @@ even with every column on its track, which is more than 37 sites
 ===============
 
 The restore proof rows of signoff/etchmargin.toml gave the figures below on
-the extracted netlist in the last ``signoff run signoff/etchmargin.toml``.
+the extracted netlist in ``signoff run signoff/etchmargin.toml --only spec``.
 
 =================================  ============  ==============  ==============  ==============
 row                                limit         tt              ss              30 samples, tt

@@ -95,15 +95,15 @@ met1 tracks at y = 0.555 and 0.925 µm.
 4 Restore proof
 ===============
 
-The last ``signoff run signoff/etchmargin.toml`` gave the figures below on
-the extracted netlist. COUT is static CMOS and is held to the same settle,
+``signoff run signoff/etchmargin.toml --only spec`` gave the figures below
+on the extracted netlist. COUT is static CMOS and is held to the same settle,
 static current and noise-margin limits.
 
 ===============================  ============  ==============  ==============  ==============
 row                              limit         tt              ss              30 samples, tt
 ===============================  ============  ==============  ==============  ==============
-SUM settle error (share of VDD)  at most 0.1   5.3e-07         5.4e-06         1.0e-06 worst
-COUT settle error                at most 0.1   5.5e-05         1.3e-04         6.2e-05 worst
+SUM settle error (share of VDD)  at most 0.1   5.3e-07         5.3e-06         1.0e-06 worst
+COUT settle error                at most 0.1   5.4e-05         1.3e-04         6.1e-05 worst
 static current per transistor    at most 1 nA  0.045 nA        0.28 nA         not run
 SUM NM_L / NM_H                  at least 0.3  0.496 / 0.488   0.533 / 0.452   not run
 COUT NM_L / NM_H                 at least 0.3  0.483 / 0.487   0.524 / 0.451   not run

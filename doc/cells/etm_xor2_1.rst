@@ -102,24 +102,26 @@ tables and the restore proof are both made on that netlist.
 ===============
 
 The restore proof rows of signoff/etchmargin.toml hold the cell to three
-limits of the specification on the extracted netlist, and the last
-``signoff run signoff/etchmargin.toml`` gave the figures below.
+limits of the specification on the extracted netlist, and
+``signoff run signoff/etchmargin.toml --only spec`` gave the figures below.
 
 ===============================  ============  ===========  ===========  ==============
 row                              limit         tt           ss           30 samples, tt
 ===============================  ============  ===========  ===========  ==============
-X settle error (share of VDD)    at most 0.1   5.7e-07      5.3e-06      8.3e-07 worst
+X settle error (share of VDD)    at most 0.1   5.5e-07      5.3e-06      8.2e-07 worst
 static current per transistor    at most 1 nA  0.056 nA     0.34 nA      not run
 NM_L (share of VDD)              at least 0.3  0.496        0.533        not run
 NM_H (share of VDD)              at least 0.3  0.488        0.452        not run
 ===============================  ============  ===========  ===========  ==============
 
-The settle deck (benches/restore/settle.sp) walks every single-input
-transition of every input state with 2 ns windows and 10 fF on each output.
-The DC deck (benches/restore/dc.sp) takes the static current from an
-operating point in every input state and sweeps each input up and down in
-every side state, and ``python -m etchmargin.noise`` reads the noise margins
-off the transfer curves at unit slope. The up and down curves are the same,
+The settle deck (benches/restore/settle.sp) drives the cell from its own
+inputs over every single-input transition of every state of A and B, eight
+edges in 2 ns windows with 10 fF on each output. The DC deck
+(benches/restore/dc.sp) takes the static current from an operating point in
+each of the four input states and sweeps each input up and down with the
+other low and high, and ``python -m etchmargin.noise`` reads the noise
+margins off the transfer curves at unit slope. Both decks are described in
+Restore proof benches, section 1. The up and down curves are the same,
 because the input buffers hide the latch from the pins. Mismatch is sampled
 at tt only. A continuous flip margin with mismatch at ss and sf is not
 built yet (etm:bench:flip_margin in signoff/pending).

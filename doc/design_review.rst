@@ -175,12 +175,12 @@ Where the two runs differ, both figures are given.
        of n × 2^n edges and its own sweeps, so a run lasts as long as the
        walk and the sweeps of the cell with the most inputs (Restore proof
        benches, section 1). ``time signoff run signoff/etchmargin.toml
-       --only spec`` took 160 s on two cores, against 381 s with the
-       earlier decks on shared inputs. With etm_fa_1w, etm_fa_2 and
-       etm_cmpr42_1 the spec group is estimated at about 49 minutes on two
-       cores (Restore proof benches, section 3), which is open as
-       etm:ci:restore_time. Each of the five planted faults rebuilds only
-       the file its patch touches.
+       --only spec`` took 160 s and 168 s in two runs on two cores,
+       against 381 s with the earlier decks on shared inputs. With
+       etm_fa_1w, etm_fa_2 and etm_cmpr42_1 the spec group is estimated at
+       about 49 minutes on two cores (Restore proof benches, section 3),
+       which is open as etm:ci:restore_time. Each of the five planted
+       faults rebuilds only the file its patch touches.
    * - R9
      - Magic's latch-up rules want every diffusion within 15 µm of a tap
        contact, so a tapless cell between two taps can be at most about

@@ -118,7 +118,7 @@ includes about 3 s of signoff's own preparation.
 =========================  ======================================================================================  ============  ==========
 run                        command                                                                                 earlier       now
 =========================  ======================================================================================  ============  ==========
-spec group                 ``time signoff run signoff/etchmargin.toml --only spec``                                381 s         160 s
+spec group                 ``time signoff run signoff/etchmargin.toml --only spec``                                381 s         160, 168 s
 settle at tt               ``signoff sim signoff/etchmargin.toml settle --corner tt --samples 0 -j 1``             10.1 s        8.5 s
 settle at ss               same, ``--corner ss``                                                                   10.9 s        8.2 s
 settle, two samples        ngspice time of each sample of ``signoff sim ... settle --corner tt --samples 2 -j 1``  10.1, 11.4 s  5.4, 4.9 s

@@ -366,8 +366,12 @@ case, and the library architecture was fixed. No requirement was eased.
      - Blocks CI
      - One settle deck and one DC deck, each cell driven from its own
        sources over its own walk (section 9.2).
-     - The restore decks and the two-core CI run of the characterisation
-       document, section 7.
+     - benches/restore/settle.sp and dc.sp, written by their generator
+       with each cell on its own inputs; the spec group took 160 to 168 s
+       on two cores (Restore proof benches, section 3). With the three
+       cells not drawn yet it is estimated at 49 minutes, because every
+       cell stays in the run for the longest walk, so the line is not met
+       yet (etm:ci:restore_time).
    * - R15
      - X1 rising on etm_cmpr42_1 with X2 = 1, X3 = 0, X4 = 1 and CIN = 0
        switches SUM, COUT and CARRY, so halves would put 1.5 times the

@@ -275,3 +275,41 @@ within reach of the slowest at every other slew, which counts to about
 1,150 transients a corner for etm_cmpr42_1. The compact CPL layouts are
 expected to lower the cost of a transient as well. Until both are shown,
 the overrun stands in ``signoff/pending`` as ``etm:ci:characterise_time``.
+
+7.4 CI on two cores
+-------------------
+
+A fresh clone of commit 9f66f36 with the shared folder beside it was run
+as ``env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run`` on
+this machine, with other work on its other cores. It exited 0 after
+12 min 54 s with SIGNOFF PASS (14 checks passed, goals not applicable).
+The stages, from the times that CI prints, are given below beside the
+fresh-clone run of commit cc1da56, which took 34 min 04 s.
+
+====================================  ===============  ===============
+stage                                 cc1da56          9f66f36
+====================================  ===============  ===============
+install                               1 min 19 s       1 min 06 s
+pytest                                1 min 17 s       1 min 14 s
+                                      (998 passed)     (1,108 passed)
+tech, layout and own checks           1 min 58 s       1 min 30 s
+                                                       (relaxed 1 min 19 s)
+netlist, abstract, mag, synth,        16 s             14 s
+extract
+characterisation, ``--jobs 4``        17 min 26 s      4 min 17 s
+block place and route, beside         2 min 03 s       2 min 16 s
+characterisation
+signoff run                           11 min 36 s      4 min 22 s
+                                                       (spec 203 s, arcs
+                                                       86 s, faults 58 s,
+                                                       logic 44 s)
+total                                 34 min 04 s      12 min 54 s
+====================================  ===============  ===============
+
+With the three cells not drawn yet, characterisation would take about
+2,190 job-seconds more (section 7.3), about 18 minutes on two cores, and
+the restore proof benches would take about 46 minutes more (Restore proof
+benches, section 3), so the whole CI would come to about 77 minutes
+against the 45 that the plan allows it. Both overruns stand in
+``signoff/pending`` (``etm:ci:characterise_time`` and
+``etm:ci:restore_time``).

@@ -149,13 +149,13 @@ Where the two runs differ, both figures are given.
      - Blocks CI (60 minutes)
      - A 5 by 5 grid, side states screened at the centre point, full grids
        for the two slowest states, and jobs split by arc (section 7).
-     - The characteriser runs the 5 by 5 grid with the screening, one
-       process an arc. Its timed run on the five drawn cells and the
-       extrapolation to all 12 cells are in the characterisation document,
-       section 7. The extracted etm_fa_1 takes 15.4 core-minutes at tt and
-       ss, and the extrapolation gives about 62 minutes on 2 cores against
-       the 13 planned, so the budget is not met
-       (etm:ci:characterise_time).
+     - The characteriser runs the 5 by 5 grid with side states screened
+       on every slew row, at most two processes a cell and corner. The
+       nine drawn cells take 7.1 core-minutes at tt and ss and 4 min 17 s
+       in a two-core CI run; the estimate for all 12 cells is
+       44 core-minutes against the 32 of the revised plan (Characterisation
+       of the etm\_ cells, section 7), so the budget is not met
+       (etm:ci:characterise_time, and row R13).
    * - R8
      - The restore proof with 30 mismatch samples for each CPL cell and
        each row meant 192 runs with a model load each (16 core-minutes of

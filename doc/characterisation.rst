@@ -267,7 +267,7 @@ etm_cmpr42_1  13    about 2,060      2      840
 ============  ====  ===============  =====  =========================
 
 The sum is about 2,620 job-seconds, 44 core-minutes, against the 32 that
-the CI plan gives twelve cells, and etm_cmpr42_1 alone takes about 28
+the specification allows twelve cells, and etm_cmpr42_1 alone takes about 28
 against its line of 12. The screen of the compressor is the largest part.
 The next method is a screen in two steps for arcs of more than four side
 states: every state at the middle slew first, and then only the states
@@ -310,6 +310,6 @@ With the three cells not drawn yet, characterisation would take about
 2,190 job-seconds more (section 7.3), about 18 minutes on two cores, and
 the restore proof benches would take about 46 minutes more (Restore proof
 benches, section 3), so the whole CI would come to about 77 minutes
-against the 45 that the plan allows it. Both overruns stand in
-``signoff/pending`` (``etm:ci:characterise_time`` and
+against the 45 minutes that the specification allows it. Both overruns
+stand in ``signoff/pending`` (``etm:ci:characterise_time`` and
 ``etm:ci:restore_time``).

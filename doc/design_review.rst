@@ -153,7 +153,7 @@ Where the two runs differ, both figures are given.
        on every slew row, at most two processes a cell and corner. The
        nine drawn cells take 7.1 core-minutes at tt and ss and 4 min 17 s
        in a two-core CI run; the estimate for all 12 cells is
-       44 core-minutes against the 32 of the revised plan (Characterisation
+       44 core-minutes against the specification's 32 (Characterisation
        of the etm\_ cells, section 7), so the budget is not met
        (etm:ci:characterise_time, and row R13).
    * - R8

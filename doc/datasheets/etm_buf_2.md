@@ -27,7 +27,7 @@ The pins are listed in subcircuit order. Capacitance is the Liberty pin capacita
 
 | Pin  | Direction | Use    | Capacitance tt (pF) | Capacitance ss (pF) |
 |------|-----------|--------|---------------------|---------------------|
-| A    | input     | signal | 0.002686            | 0.002653            |
+| A    | input     | signal | 0.002687            | 0.002655            |
 | VGND | inout     | ground |                     |                     |
 | VNB  | inout     | ground |                     |                     |
 | VPB  | inout     | power  |                     |                     |
@@ -59,8 +59,8 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 
 | Arc    | Sense          | Corner | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) | Internal energy (pJ) |
 |--------|----------------|--------|-----------------|-----------------|----------------------|----------------------|----------------------|
-| A to X | positive unate | tt     | 0.1165          | 0.1228          | 0.04057              | 0.03899              | 0.02877              |
-| A to X | positive unate | ss     | 0.1661          | 0.1669          | 0.05589              | 0.06283              | 0.02351              |
+| A to X | positive unate | tt     | 0.1166          | 0.1228          | 0.04081              | 0.03913              | 0.02880              |
+| A to X | positive unate | ss     | 0.1661          | 0.1669          | 0.05634              | 0.06311              | 0.02354              |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -89,10 +89,10 @@ The figures are given below. Each row names the Liberty file it is read from.
 
 | Arc    | Corner | Cell                   | Rise delay (ns) | Fall delay (ns) | Internal energy (pJ) | Liberty                           |
 |--------|--------|------------------------|-----------------|-----------------|----------------------|-----------------------------------|
-| A to X | tt     | etm_buf_2              | 0.1165          | 0.1228          | 0.02877              | etm_tt_025C_1v80.lib              |
+| A to X | tt     | etm_buf_2              | 0.1166          | 0.1228          | 0.02880              | etm_tt_025C_1v80.lib              |
 | A to X | tt     | sky130_fd_sc_hd__buf_2 | 0.1306          | 0.1532          | 0.02653              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to X | tt     | sky130_fd_sc_hs__buf_2 | 0.09756         | 0.1148          | 0.03359              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to X | ss     | etm_buf_2              | 0.1661          | 0.1669          | 0.02351              | etm_ss_100C_1v60.lib              |
+| A to X | ss     | etm_buf_2              | 0.1661          | 0.1669          | 0.02354              | etm_ss_100C_1v60.lib              |
 | A to X | ss     | sky130_fd_sc_hd__buf_2 | 0.2150          | 0.2650          | 0.02242              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to X | ss     | sky130_fd_sc_hs__buf_2 | not available   | not available   | not available        | none                              |
 

@@ -64,8 +64,8 @@ The mean is taken over the Liberty leakage states of each corner, and the worst 
 
 | Corner | Mean (nW)      | Worst state | Worst (nW)     |
 |--------|----------------|-------------|----------------|
-| tt     | 0.00000002108  | any         | 0.00000002108  |
-| ss     | 0.000000009714 | any         | 0.000000009714 |
+| tt     | -0.00000004996 | any         | -0.00000004996 |
+| ss     | 0.00000001110  | any         | 0.00000001110  |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -75,12 +75,12 @@ The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_conb_1, o
 
 | Row                          | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
 |------------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| conb_hi_powerup              | at most 0.01 VDD | tt        | 1      | 7.9737e-08 | 7.9737e-08 | VDD  | layout  |
-| conb_hi_powerup              | at most 0.01 VDD | ss        | 1      | 1.3895e-07 | 1.3895e-07 | VDD  | layout  |
-| conb_hi_powerup_mismatch     | at most 0.01 VDD | tt        | 30     | 6.8926e-08 | 9.416e-08  | VDD  | layout  |
-| conb_lo_powerup              | at most 0.01 VDD | tt        | 1      | 3.0294e-08 | 3.0294e-08 | VDD  | layout  |
-| conb_lo_powerup              | at most 0.01 VDD | ss        | 1      | 3.8004e-08 | 3.8004e-08 | VDD  | layout  |
-| conb_lo_powerup_mismatch     | at most 0.01 VDD | tt        | 30     | 2.2856e-08 | 6.3457e-08 | VDD  | layout  |
+| conb_hi_powerup              | at most 0.01 VDD | tt        | 1      | 6.811e-08  | 6.811e-08  | VDD  | layout  |
+| conb_hi_powerup              | at most 0.01 VDD | ss        | 1      | 1.2174e-07 | 1.2174e-07 | VDD  | layout  |
+| conb_hi_powerup_mismatch     | at most 0.01 VDD | tt        | 30     | 6.5476e-08 | 8.1819e-08 | VDD  | layout  |
+| conb_lo_powerup              | at most 0.01 VDD | tt        | 1      | 2.4464e-08 | 2.4464e-08 | VDD  | layout  |
+| conb_lo_powerup              | at most 0.01 VDD | ss        | 1      | 3.7691e-08 | 3.7691e-08 | VDD  | layout  |
+| conb_lo_powerup_mismatch     | at most 0.01 VDD | tt        | 30     | 2.2886e-08 | 2.9504e-08 | VDD  | layout  |
 | conb_powerup_settle          | at most 10 ns    | tt        | 1      | 2.4127     | 2.4127     | ns   | layout  |
 | conb_powerup_settle          | at most 10 ns    | ss        | 1      | 4.3218     | 4.3218     | ns   | layout  |
 | conb_powerup_settle_mismatch | at most 10 ns    | tt        | 30     | 1.6323     | 3.7029     | ns   | layout  |

@@ -36,8 +36,8 @@ The pins are listed in subcircuit order. Capacitance is the Liberty pin capacita
 | Pin  | Direction | Use    | Capacitance tt (pF) | Capacitance ss (pF) |
 |------|-----------|--------|---------------------|---------------------|
 | A    | input     | signal | 0.002729            | 0.002696            |
-| B    | input     | signal | 0.002832            | 0.002799            |
-| CIN  | input     | signal | 0.002755            | 0.002722            |
+| B    | input     | signal | 0.002831            | 0.002802            |
+| CIN  | input     | signal | 0.002754            | 0.002722            |
 | VGND | inout     | ground |                     |                     |
 | VNB  | inout     | ground |                     |                     |
 | VPB  | inout     | power  |                     |                     |
@@ -70,18 +70,18 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 
 | Arc         | Sense          | Corner | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) | Internal energy (pJ) |
 |-------------|----------------|--------|-----------------|-----------------|----------------------|----------------------|----------------------|
-| A to COUT   | positive unate | tt     | 0.6010          | 0.6837          | 0.09792              | 0.08987              | 0.1843               |
-| A to COUT   | positive unate | ss     | 1.009           | 1.139           | 0.1350               | 0.1419               | 0.1518               |
-| B to COUT   | positive unate | tt     | 0.6388          | 0.6712          | 0.1005               | 0.09058              | 0.1913               |
-| B to COUT   | positive unate | ss     | 1.061           | 1.116           | 0.1977               | 0.1422               | 0.1577               |
-| CIN to COUT | positive unate | tt     | 0.2902          | 0.4334          | 0.09694              | 0.09063              | 0.1316               |
-| CIN to COUT | positive unate | ss     | 0.4507          | 0.6845          | 0.1326               | 0.1424               | 0.1072               |
-| A to SUM    | non unate      | tt     | 0.4855          | 0.5141          | 0.1164               | 0.09518              | 0.1839               |
-| A to SUM    | non unate      | ss     | 0.7994          | 0.8816          | 0.1643               | 0.1474               | 0.1516               |
-| B to SUM    | non unate      | tt     | 0.5434          | 0.5793          | 0.1163               | 0.09515              | 0.2000               |
-| B to SUM    | non unate      | ss     | 0.8930          | 0.9881          | 0.1643               | 0.1482               | 0.1619               |
-| CIN to SUM  | non unate      | tt     | 0.3559          | 0.4412          | 0.1105               | 0.09257              | 0.1321               |
-| CIN to SUM  | non unate      | ss     | 0.5501          | 0.7018          | 0.1559               | 0.1454               | 0.1075               |
+| A to COUT   | positive unate | tt     | 0.6009          | 0.6837          | 0.09826              | 0.09035              | 0.1842               |
+| A to COUT   | positive unate | ss     | 1.009           | 1.139           | 0.1357               | 0.1427               | 0.1518               |
+| B to COUT   | positive unate | tt     | 0.6386          | 0.6712          | 0.1006               | 0.09105              | 0.1910               |
+| B to COUT   | positive unate | ss     | 1.061           | 1.117           | 0.1972               | 0.1428               | 0.1562               |
+| CIN to COUT | positive unate | tt     | 0.2902          | 0.4335          | 0.09689              | 0.09127              | 0.1315               |
+| CIN to COUT | positive unate | ss     | 0.4508          | 0.6850          | 0.1328               | 0.1433               | 0.1072               |
+| A to SUM    | non unate      | tt     | 0.4854          | 0.5140          | 0.1157               | 0.09609              | 0.1598               |
+| A to SUM    | non unate      | ss     | 0.7994          | 0.8815          | 0.1648               | 0.1483               | 0.1516               |
+| B to SUM    | non unate      | tt     | 0.5436          | 0.5794          | 0.1160               | 0.09596              | 0.2000               |
+| B to SUM    | non unate      | ss     | 0.8932          | 0.9881          | 0.1654               | 0.1491               | 0.1619               |
+| CIN to SUM  | non unate      | tt     | 0.3559          | 0.4414          | 0.1109               | 0.09331              | 0.09508              |
+| CIN to SUM  | non unate      | ss     | 0.5502          | 0.7020          | 0.1568               | 0.1462               | 0.07805              |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -110,40 +110,40 @@ The figures are given below. Each row names the Liberty file it is read from.
 
 | Arc         | Corner | Cell                  | Rise delay (ns) | Fall delay (ns) | Internal energy (pJ) | Liberty                           |
 |-------------|--------|-----------------------|-----------------|-----------------|----------------------|-----------------------------------|
-| A to COUT   | tt     | etm_fa_1              | 0.6010          | 0.6837          | 0.1843               | etm_tt_025C_1v80.lib              |
+| A to COUT   | tt     | etm_fa_1              | 0.6009          | 0.6837          | 0.1842               | etm_tt_025C_1v80.lib              |
 | A to COUT   | tt     | sky130_fd_sc_hd__fa_1 | 0.2132          | 0.4675          | 0.02392              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to COUT   | tt     | sky130_fd_sc_hs__fa_1 | 0.1440          | 0.2590          | 0.09561              | sky130_fd_sc_hs__tt_025C_1v80.lib |
 | A to COUT   | ss     | etm_fa_1              | 1.009           | 1.139           | 0.1518               | etm_ss_100C_1v60.lib              |
 | A to COUT   | ss     | sky130_fd_sc_hd__fa_1 | 0.3840          | 1.007           | 0.01498              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to COUT   | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
-| B to COUT   | tt     | etm_fa_1              | 0.6388          | 0.6712          | 0.1913               | etm_tt_025C_1v80.lib              |
+| B to COUT   | tt     | etm_fa_1              | 0.6386          | 0.6712          | 0.1910               | etm_tt_025C_1v80.lib              |
 | B to COUT   | tt     | sky130_fd_sc_hd__fa_1 | 0.2127          | 0.4404          | 0.02355              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | B to COUT   | tt     | sky130_fd_sc_hs__fa_1 | 0.1576          | 0.2646          | 0.1011               | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| B to COUT   | ss     | etm_fa_1              | 1.061           | 1.116           | 0.1577               | etm_ss_100C_1v60.lib              |
+| B to COUT   | ss     | etm_fa_1              | 1.061           | 1.117           | 0.1562               | etm_ss_100C_1v60.lib              |
 | B to COUT   | ss     | sky130_fd_sc_hd__fa_1 | 0.3769          | 0.9426          | 0.01464              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | B to COUT   | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
-| CIN to COUT | tt     | etm_fa_1              | 0.2902          | 0.4334          | 0.1316               | etm_tt_025C_1v80.lib              |
+| CIN to COUT | tt     | etm_fa_1              | 0.2902          | 0.4335          | 0.1315               | etm_tt_025C_1v80.lib              |
 | CIN to COUT | tt     | sky130_fd_sc_hd__fa_1 | 0.2095          | 0.4154          | 0.02375              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | CIN to COUT | tt     | sky130_fd_sc_hs__fa_1 | 0.1411          | 0.2224          | 0.09543              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| CIN to COUT | ss     | etm_fa_1              | 0.4507          | 0.6845          | 0.1072               | etm_ss_100C_1v60.lib              |
+| CIN to COUT | ss     | etm_fa_1              | 0.4508          | 0.6850          | 0.1072               | etm_ss_100C_1v60.lib              |
 | CIN to COUT | ss     | sky130_fd_sc_hd__fa_1 | 0.3668          | 0.8866          | 0.01471              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | CIN to COUT | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
-| A to SUM    | tt     | etm_fa_1              | 0.4855          | 0.5141          | 0.1839               | etm_tt_025C_1v80.lib              |
+| A to SUM    | tt     | etm_fa_1              | 0.4854          | 0.5140          | 0.1598               | etm_tt_025C_1v80.lib              |
 | A to SUM    | tt     | sky130_fd_sc_hd__fa_1 | 0.5835          | 0.5244          | 0.02388              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to SUM    | tt     | sky130_fd_sc_hs__fa_1 | 0.3239          | 0.2657          | 0.1034               | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to SUM    | ss     | etm_fa_1              | 0.7994          | 0.8816          | 0.1516               | etm_ss_100C_1v60.lib              |
+| A to SUM    | ss     | etm_fa_1              | 0.7994          | 0.8815          | 0.1516               | etm_ss_100C_1v60.lib              |
 | A to SUM    | ss     | sky130_fd_sc_hd__fa_1 | 1.201           | 1.150           | 0.01483              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to SUM    | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
-| B to SUM    | tt     | etm_fa_1              | 0.5434          | 0.5793          | 0.2000               | etm_tt_025C_1v80.lib              |
+| B to SUM    | tt     | etm_fa_1              | 0.5436          | 0.5794          | 0.2000               | etm_tt_025C_1v80.lib              |
 | B to SUM    | tt     | sky130_fd_sc_hd__fa_1 | 0.5540          | 0.5055          | 0.02352              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | B to SUM    | tt     | sky130_fd_sc_hs__fa_1 | 0.3274          | 0.2681          | 0.1089               | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| B to SUM    | ss     | etm_fa_1              | 0.8930          | 0.9881          | 0.1619               | etm_ss_100C_1v60.lib              |
+| B to SUM    | ss     | etm_fa_1              | 0.8932          | 0.9881          | 0.1619               | etm_ss_100C_1v60.lib              |
 | B to SUM    | ss     | sky130_fd_sc_hd__fa_1 | 1.132           | 1.097           | 0.01447              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | B to SUM    | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
-| CIN to SUM  | tt     | etm_fa_1              | 0.3559          | 0.4412          | 0.1321               | etm_tt_025C_1v80.lib              |
+| CIN to SUM  | tt     | etm_fa_1              | 0.3559          | 0.4414          | 0.09508              | etm_tt_025C_1v80.lib              |
 | CIN to SUM  | tt     | sky130_fd_sc_hd__fa_1 | 0.5314          | 0.4819          | 0.02372              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | CIN to SUM  | tt     | sky130_fd_sc_hs__fa_1 | 0.2950          | 0.2602          | 0.1033               | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| CIN to SUM  | ss     | etm_fa_1              | 0.5501          | 0.7018          | 0.1075               | etm_ss_100C_1v60.lib              |
+| CIN to SUM  | ss     | etm_fa_1              | 0.5502          | 0.7020          | 0.07805              | etm_ss_100C_1v60.lib              |
 | CIN to SUM  | ss     | sky130_fd_sc_hd__fa_1 | 1.085           | 1.069           | 0.01457              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | CIN to SUM  | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
 
@@ -164,20 +164,20 @@ The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_fa_1, one
 
 | Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
 |-------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| fa_sum_settle           | at most 0.1 VDD  | tt        | 1      | 6.9374e-07 | 6.9374e-07 | VDD  | layout  |
-| fa_sum_settle           | at most 0.1 VDD  | ss        | 1      | 1.5959e-05 | 1.5959e-05 | VDD  | layout  |
-| fa_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 5.0041e-07 | 1.0849e-06 | VDD  | layout  |
+| fa_sum_settle           | at most 0.1 VDD  | tt        | 1      | 6.9314e-07 | 6.9314e-07 | VDD  | layout  |
+| fa_sum_settle           | at most 0.1 VDD  | ss        | 1      | 1.5951e-05 | 1.5951e-05 | VDD  | layout  |
+| fa_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 5.0031e-07 | 1.0871e-06 | VDD  | layout  |
 | fa_cout_settle          | at most 0.1 VDD  | tt        | 1      | 7.893e-07  | 7.893e-07  | VDD  | layout  |
-| fa_cout_settle          | at most 0.1 VDD  | ss        | 1      | 2.4858e-05 | 2.4858e-05 | VDD  | layout  |
-| fa_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 5.6918e-07 | 1.2995e-06 | VDD  | layout  |
+| fa_cout_settle          | at most 0.1 VDD  | ss        | 1      | 2.486e-05  | 2.486e-05  | VDD  | layout  |
+| fa_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 5.6867e-07 | 1.2995e-06 | VDD  | layout  |
 | fa_static               | at most 1e-09 A  | tt        | 1      | 4.5114e-11 | 4.5114e-11 | A    | layout  |
 | fa_static               | at most 1e-09 A  | ss        | 1      | 2.7217e-10 | 2.7217e-10 | A    | layout  |
 | fa_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4903     | 0.4903     | VDD  | layout  |
-| fa_sum_nm_low           | at least 0.3 VDD | ss        | 1      | 0.5297     | 0.5297     | VDD  | layout  |
+| fa_sum_nm_low           | at least 0.3 VDD | ss        | 1      | 0.5328     | 0.5328     | VDD  | layout  |
 | fa_sum_nm_high          | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD  | layout  |
 | fa_sum_nm_high          | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD  | layout  |
 | fa_cout_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4903     | 0.4903     | VDD  | layout  |
-| fa_cout_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5297     | 0.5297     | VDD  | layout  |
+| fa_cout_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5328     | 0.5328     | VDD  | layout  |
 | fa_cout_nm_high         | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD  | layout  |
 | fa_cout_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD  | layout  |
 

@@ -31,8 +31,8 @@ The pins are listed in subcircuit order. Capacitance is the Liberty pin capacita
 
 | Pin  | Direction | Use    | Capacitance tt (pF) | Capacitance ss (pF) |
 |------|-----------|--------|---------------------|---------------------|
-| A    | input     | signal | 0.002735            | 0.002701            |
-| B    | input     | signal | 0.002529            | 0.002496            |
+| A    | input     | signal | 0.002734            | 0.002702            |
+| B    | input     | signal | 0.002528            | 0.002497            |
 | VGND | inout     | ground |                     |                     |
 | VNB  | inout     | ground |                     |                     |
 | VPB  | inout     | power  |                     |                     |
@@ -65,14 +65,14 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 
 | Arc       | Sense          | Corner | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) | Internal energy (pJ) |
 |-----------|----------------|--------|-----------------|-----------------|----------------------|----------------------|----------------------|
-| A to COUT | positive unate | tt     | 0.2576          | 0.2102          | 0.1670               | 0.09307              | 0.09020              |
-| A to COUT | positive unate | ss     | 0.3579          | 0.2929          | 0.2301               | 0.1491               | 0.07403              |
-| B to COUT | positive unate | tt     | 0.2314          | 0.1864          | 0.1726               | 0.08377              | 0.09144              |
-| B to COUT | positive unate | ss     | 0.3219          | 0.2596          | 0.2324               | 0.1320               | 0.07458              |
-| A to SUM  | non unate      | tt     | 0.3158          | 0.3475          | 0.1029               | 0.09663              | 0.08996              |
-| A to SUM  | non unate      | ss     | 0.4627          | 0.5491          | 0.1407               | 0.1533               | 0.07378              |
-| B to SUM  | non unate      | tt     | 0.3159          | 0.3586          | 0.1037               | 0.09626              | 0.1017               |
-| B to SUM  | non unate      | ss     | 0.4774          | 0.5757          | 0.1420               | 0.1530               | 0.08205              |
+| A to COUT | positive unate | tt     | 0.2575          | 0.2101          | 0.1671               | 0.09302              | 0.09011              |
+| A to COUT | positive unate | ss     | 0.3578          | 0.2929          | 0.2301               | 0.1492               | 0.07397              |
+| B to COUT | positive unate | tt     | 0.2313          | 0.1864          | 0.1726               | 0.08388              | 0.09140              |
+| B to COUT | positive unate | ss     | 0.3220          | 0.2596          | 0.2325               | 0.1321               | 0.07453              |
+| A to SUM  | non unate      | tt     | 0.3157          | 0.3475          | 0.1032               | 0.09709              | 0.08988              |
+| A to SUM  | non unate      | ss     | 0.4628          | 0.5493          | 0.1411               | 0.1543               | 0.07377              |
+| B to SUM  | non unate      | tt     | 0.3158          | 0.3585          | 0.1039               | 0.09673              | 0.1016               |
+| B to SUM  | non unate      | ss     | 0.4775          | 0.5758          | 0.1424               | 0.1540               | 0.08204              |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -101,28 +101,28 @@ The figures are given below. Each row names the Liberty file it is read from.
 
 | Arc       | Corner | Cell                  | Rise delay (ns) | Fall delay (ns) | Internal energy (pJ) | Liberty                           |
 |-----------|--------|-----------------------|-----------------|-----------------|----------------------|-----------------------------------|
-| A to COUT | tt     | etm_ha_1              | 0.2576          | 0.2102          | 0.09020              | etm_tt_025C_1v80.lib              |
+| A to COUT | tt     | etm_ha_1              | 0.2575          | 0.2101          | 0.09011              | etm_tt_025C_1v80.lib              |
 | A to COUT | tt     | sky130_fd_sc_hd__ha_1 | 0.1882          | 0.2428          | 0.01983              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to COUT | tt     | sky130_fd_sc_hs__ha_1 | 0.1285          | 0.1505          | 0.07892              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to COUT | ss     | etm_ha_1              | 0.3579          | 0.2929          | 0.07403              | etm_ss_100C_1v60.lib              |
+| A to COUT | ss     | etm_ha_1              | 0.3578          | 0.2929          | 0.07397              | etm_ss_100C_1v60.lib              |
 | A to COUT | ss     | sky130_fd_sc_hd__ha_1 | 0.3380          | 0.4649          | 0.01250              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to COUT | ss     | sky130_fd_sc_hs__ha_1 | not available   | not available   | not available        | none                              |
-| B to COUT | tt     | etm_ha_1              | 0.2314          | 0.1864          | 0.09144              | etm_tt_025C_1v80.lib              |
+| B to COUT | tt     | etm_ha_1              | 0.2313          | 0.1864          | 0.09140              | etm_tt_025C_1v80.lib              |
 | B to COUT | tt     | sky130_fd_sc_hd__ha_1 | 0.1867          | 0.2259          | 0.01995              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | B to COUT | tt     | sky130_fd_sc_hs__ha_1 | 0.1284          | 0.1433          | 0.08172              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| B to COUT | ss     | etm_ha_1              | 0.3219          | 0.2596          | 0.07458              | etm_ss_100C_1v60.lib              |
+| B to COUT | ss     | etm_ha_1              | 0.3220          | 0.2596          | 0.07453              | etm_ss_100C_1v60.lib              |
 | B to COUT | ss     | sky130_fd_sc_hd__ha_1 | 0.3288          | 0.4348          | 0.01251              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | B to COUT | ss     | sky130_fd_sc_hs__ha_1 | not available   | not available   | not available        | none                              |
-| A to SUM  | tt     | etm_ha_1              | 0.3158          | 0.3475          | 0.08996              | etm_tt_025C_1v80.lib              |
+| A to SUM  | tt     | etm_ha_1              | 0.3157          | 0.3475          | 0.08988              | etm_tt_025C_1v80.lib              |
 | A to SUM  | tt     | sky130_fd_sc_hd__ha_1 | 0.3280          | 0.3392          | 0.01901              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to SUM  | tt     | sky130_fd_sc_hs__ha_1 | 0.2104          | 0.1835          | 0.08435              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to SUM  | ss     | etm_ha_1              | 0.4627          | 0.5491          | 0.07378              | etm_ss_100C_1v60.lib              |
+| A to SUM  | ss     | etm_ha_1              | 0.4628          | 0.5493          | 0.07377              | etm_ss_100C_1v60.lib              |
 | A to SUM  | ss     | sky130_fd_sc_hd__ha_1 | 0.6202          | 0.7079          | 0.01210              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to SUM  | ss     | sky130_fd_sc_hs__ha_1 | not available   | not available   | not available        | none                              |
-| B to SUM  | tt     | etm_ha_1              | 0.3159          | 0.3586          | 0.1017               | etm_tt_025C_1v80.lib              |
+| B to SUM  | tt     | etm_ha_1              | 0.3158          | 0.3585          | 0.1016               | etm_tt_025C_1v80.lib              |
 | B to SUM  | tt     | sky130_fd_sc_hd__ha_1 | 0.3242          | 0.3207          | 0.01916              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | B to SUM  | tt     | sky130_fd_sc_hs__ha_1 | 0.2155          | 0.1679          | 0.08717              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| B to SUM  | ss     | etm_ha_1              | 0.4774          | 0.5757          | 0.08205              | etm_ss_100C_1v60.lib              |
+| B to SUM  | ss     | etm_ha_1              | 0.4775          | 0.5758          | 0.08204              | etm_ss_100C_1v60.lib              |
 | B to SUM  | ss     | sky130_fd_sc_hd__ha_1 | 0.6137          | 0.6712          | 0.01213              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | B to SUM  | ss     | sky130_fd_sc_hs__ha_1 | not available   | not available   | not available        | none                              |
 
@@ -143,12 +143,12 @@ The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_ha_1, one
 
 | Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
 |-------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| ha_sum_settle           | at most 0.1 VDD  | tt        | 1      | 5.3055e-07 | 5.3055e-07 | VDD  | layout  |
-| ha_sum_settle           | at most 0.1 VDD  | ss        | 1      | 5.2951e-06 | 5.2951e-06 | VDD  | layout  |
-| ha_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 3.8212e-07 | 1.0221e-06 | VDD  | layout  |
-| ha_cout_settle          | at most 0.1 VDD  | tt        | 1      | 5.4328e-05 | 5.4328e-05 | VDD  | layout  |
-| ha_cout_settle          | at most 0.1 VDD  | ss        | 1      | 0.00012772 | 0.00012772 | VDD  | layout  |
-| ha_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 4.8142e-05 | 6.1221e-05 | VDD  | layout  |
+| ha_sum_settle           | at most 0.1 VDD  | tt        | 1      | 5.2844e-07 | 5.2844e-07 | VDD  | layout  |
+| ha_sum_settle           | at most 0.1 VDD  | ss        | 1      | 5.2955e-06 | 5.2955e-06 | VDD  | layout  |
+| ha_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 3.8156e-07 | 1.0124e-06 | VDD  | layout  |
+| ha_cout_settle          | at most 0.1 VDD  | tt        | 1      | 5.4296e-05 | 5.4296e-05 | VDD  | layout  |
+| ha_cout_settle          | at most 0.1 VDD  | ss        | 1      | 0.00012763 | 0.00012763 | VDD  | layout  |
+| ha_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 4.8104e-05 | 6.1177e-05 | VDD  | layout  |
 | ha_static               | at most 1e-09 A  | tt        | 1      | 4.5469e-11 | 4.5469e-11 | A    | layout  |
 | ha_static               | at most 1e-09 A  | ss        | 1      | 2.7937e-10 | 2.7937e-10 | A    | layout  |
 | ha_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD  | layout  |

@@ -27,7 +27,7 @@ The pins are listed in subcircuit order. Capacitance is the Liberty pin capacita
 
 | Pin  | Direction | Use    | Capacitance tt (pF) | Capacitance ss (pF) |
 |------|-----------|--------|---------------------|---------------------|
-| A    | input     | signal | 0.002488            | 0.002455            |
+| A    | input     | signal | 0.002490            | 0.002457            |
 | VGND | inout     | ground |                     |                     |
 | VNB  | inout     | ground |                     |                     |
 | VPB  | inout     | power  |                     |                     |
@@ -59,8 +59,8 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 
 | Arc    | Sense          | Corner | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) | Internal energy (pJ) |
 |--------|----------------|--------|-----------------|-----------------|----------------------|----------------------|----------------------|
-| A to Y | negative unate | tt     | 0.08932         | 0.09106         | 0.07375              | 0.06705              | 0.005473             |
-| A to Y | negative unate | ss     | 0.1056          | 0.1330          | 0.08956              | 0.1061               | 0.004702             |
+| A to Y | negative unate | tt     | 0.08936         | 0.09104         | 0.07420              | 0.06745              | 0.005436             |
+| A to Y | negative unate | ss     | 0.1056          | 0.1329          | 0.08995              | 0.1064               | 0.004680             |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -89,10 +89,10 @@ The figures are given below. Each row names the Liberty file it is read from.
 
 | Arc    | Corner | Cell                   | Rise delay (ns) | Fall delay (ns) | Internal energy (pJ) | Liberty                           |
 |--------|--------|------------------------|-----------------|-----------------|----------------------|-----------------------------------|
-| A to Y | tt     | etm_inv_1              | 0.08932         | 0.09106         | 0.005473             | etm_tt_025C_1v80.lib              |
+| A to Y | tt     | etm_inv_1              | 0.08936         | 0.09104         | 0.005436             | etm_tt_025C_1v80.lib              |
 | A to Y | tt     | sky130_fd_sc_hd__inv_1 | 0.1021          | 0.07219         | 0.005415             | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to Y | tt     | sky130_fd_sc_hs__inv_1 | 0.07991         | 0.05747         | 0.01348              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to Y | ss     | etm_inv_1              | 0.1056          | 0.1330          | 0.004702             | etm_ss_100C_1v60.lib              |
+| A to Y | ss     | etm_inv_1              | 0.1056          | 0.1329          | 0.004680             | etm_ss_100C_1v60.lib              |
 | A to Y | ss     | sky130_fd_sc_hd__inv_1 | 0.1360          | 0.1146          | 0.005002             | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to Y | ss     | sky130_fd_sc_hs__inv_1 | not available   | not available   | not available        | none                              |
 

@@ -27,7 +27,7 @@ The pins are listed in subcircuit order. Capacitance is the Liberty pin capacita
 
 | Pin  | Direction | Use    | Capacitance tt (pF) | Capacitance ss (pF) |
 |------|-----------|--------|---------------------|---------------------|
-| A    | input     | signal | 0.01046             | 0.01032             |
+| A    | input     | signal | 0.01046             | 0.01033             |
 | VGND | inout     | ground |                     |                     |
 | VNB  | inout     | ground |                     |                     |
 | VPB  | inout     | power  |                     |                     |
@@ -59,8 +59,8 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 
 | Arc    | Sense          | Corner | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) | Internal energy (pJ) |
 |--------|----------------|--------|-----------------|-----------------|----------------------|----------------------|----------------------|
-| A to Y | negative unate | tt     | 0.04814         | 0.04817         | 0.03883              | 0.03241              | 0.01919              |
-| A to Y | negative unate | ss     | 0.05850         | 0.06840         | 0.04328              | 0.03751              | 0.01586              |
+| A to Y | negative unate | tt     | 0.04813         | 0.04813         | 0.03924              | 0.03264              | 0.01936              |
+| A to Y | negative unate | ss     | 0.05848         | 0.06834         | 0.04356              | 0.03770              | 0.01593              |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -89,10 +89,10 @@ The figures are given below. Each row names the Liberty file it is read from.
 
 | Arc    | Corner | Cell                   | Rise delay (ns) | Fall delay (ns) | Internal energy (pJ) | Liberty                           |
 |--------|--------|------------------------|-----------------|-----------------|----------------------|-----------------------------------|
-| A to Y | tt     | etm_inv_4              | 0.04814         | 0.04817         | 0.01919              | etm_tt_025C_1v80.lib              |
+| A to Y | tt     | etm_inv_4              | 0.04813         | 0.04813         | 0.01936              | etm_tt_025C_1v80.lib              |
 | A to Y | tt     | sky130_fd_sc_hd__inv_4 | 0.07056         | 0.03868         | 0.01573              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to Y | tt     | sky130_fd_sc_hs__inv_4 | 0.05374         | 0.02818         | 0.04007              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to Y | ss     | etm_inv_4              | 0.05850         | 0.06840         | 0.01586              | etm_ss_100C_1v60.lib              |
+| A to Y | ss     | etm_inv_4              | 0.05848         | 0.06834         | 0.01593              | etm_ss_100C_1v60.lib              |
 | A to Y | ss     | sky130_fd_sc_hd__inv_4 | 0.09344         | 0.06932         | 0.01389              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to Y | ss     | sky130_fd_sc_hs__inv_4 | not available   | not available   | not available        | none                              |
 

@@ -29,7 +29,7 @@ The pins are listed in subcircuit order. Capacitance is the Liberty pin capacita
 
 | Pin  | Direction | Use    | Capacitance tt (pF) | Capacitance ss (pF) |
 |------|-----------|--------|---------------------|---------------------|
-| A    | input     | signal | 0.002728            | 0.002694            |
+| A    | input     | signal | 0.002727            | 0.002694            |
 | B    | input     | signal | 0.002518            | 0.002486            |
 | VGND | inout     | ground |                     |                     |
 | VNB  | inout     | ground |                     |                     |
@@ -62,10 +62,10 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 
 | Arc    | Sense     | Corner | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) | Internal energy (pJ) |
 |--------|-----------|--------|-----------------|-----------------|----------------------|----------------------|----------------------|
-| A to X | non unate | tt     | 0.2770          | 0.3121          | 0.09165              | 0.08830              | 0.06857              |
-| A to X | non unate | ss     | 0.4078          | 0.4934          | 0.1252               | 0.1384               | 0.05646              |
-| B to X | non unate | tt     | 0.2881          | 0.3260          | 0.09276              | 0.08836              | 0.08504              |
-| B to X | non unate | ss     | 0.4361          | 0.5248          | 0.1269               | 0.1385               | 0.06867              |
+| A to X | non unate | tt     | 0.2769          | 0.3121          | 0.09191              | 0.08871              | 0.06854              |
+| A to X | non unate | ss     | 0.4079          | 0.4935          | 0.1258               | 0.1391               | 0.05646              |
+| B to X | non unate | tt     | 0.2880          | 0.3259          | 0.09286              | 0.08884              | 0.08499              |
+| B to X | non unate | ss     | 0.4361          | 0.5247          | 0.1271               | 0.1392               | 0.06869              |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -94,16 +94,16 @@ The figures are given below. Each row names the Liberty file it is read from.
 
 | Arc    | Corner | Cell                    | Rise delay (ns) | Fall delay (ns) | Internal energy (pJ) | Liberty                           |
 |--------|--------|-------------------------|-----------------|-----------------|----------------------|-----------------------------------|
-| A to X | tt     | etm_xor2_1              | 0.2770          | 0.3121          | 0.06857              | etm_tt_025C_1v80.lib              |
+| A to X | tt     | etm_xor2_1              | 0.2769          | 0.3121          | 0.06854              | etm_tt_025C_1v80.lib              |
 | A to X | tt     | sky130_fd_sc_hd__xor2_1 | 0.2350          | 0.1989          | 0.01670              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to X | tt     | sky130_fd_sc_hs__xor2_1 | 0.1858          | 0.1468          | 0.05436              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to X | ss     | etm_xor2_1              | 0.4078          | 0.4934          | 0.05646              | etm_ss_100C_1v60.lib              |
+| A to X | ss     | etm_xor2_1              | 0.4079          | 0.4935          | 0.05646              | etm_ss_100C_1v60.lib              |
 | A to X | ss     | sky130_fd_sc_hd__xor2_1 | 0.3688          | 0.3470          | 0.01400              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to X | ss     | sky130_fd_sc_hs__xor2_1 | not available   | not available   | not available        | none                              |
-| B to X | tt     | etm_xor2_1              | 0.2881          | 0.3260          | 0.08504              | etm_tt_025C_1v80.lib              |
+| B to X | tt     | etm_xor2_1              | 0.2880          | 0.3259          | 0.08499              | etm_tt_025C_1v80.lib              |
 | B to X | tt     | sky130_fd_sc_hd__xor2_1 | 0.2178          | 0.1802          | 0.01481              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | B to X | tt     | sky130_fd_sc_hs__xor2_1 | 0.1771          | 0.1390          | 0.04173              | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| B to X | ss     | etm_xor2_1              | 0.4361          | 0.5248          | 0.06867              | etm_ss_100C_1v60.lib              |
+| B to X | ss     | etm_xor2_1              | 0.4361          | 0.5247          | 0.06869              | etm_ss_100C_1v60.lib              |
 | B to X | ss     | sky130_fd_sc_hd__xor2_1 | 0.3701          | 0.3164          | 0.01274              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | B to X | ss     | sky130_fd_sc_hs__xor2_1 | not available   | not available   | not available        | none                              |
 
@@ -124,9 +124,9 @@ The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_xor2_1, o
 
 | Row                    | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
 |------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| xor2_x_settle          | at most 0.1 VDD  | tt        | 1      | 5.6539e-07 | 5.6539e-07 | VDD  | layout  |
-| xor2_x_settle          | at most 0.1 VDD  | ss        | 1      | 5.3084e-06 | 5.3084e-06 | VDD  | layout  |
-| xor2_x_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 3.3238e-07 | 8.2712e-07 | VDD  | layout  |
+| xor2_x_settle          | at most 0.1 VDD  | tt        | 1      | 5.5474e-07 | 5.5474e-07 | VDD  | layout  |
+| xor2_x_settle          | at most 0.1 VDD  | ss        | 1      | 5.3021e-06 | 5.3021e-06 | VDD  | layout  |
+| xor2_x_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 2.5843e-07 | 8.218e-07  | VDD  | layout  |
 | xor2_static            | at most 1e-09 A  | tt        | 1      | 5.6461e-11 | 5.6461e-11 | A    | layout  |
 | xor2_static            | at most 1e-09 A  | ss        | 1      | 3.4046e-10 | 3.4046e-10 | A    | layout  |
 | xor2_x_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD  | layout  |

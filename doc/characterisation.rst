@@ -100,9 +100,9 @@ slowest at 0.1 ns.
 ======
 
 Each cell at each corner is one job of at most two ngspice processes, one
-for the screen and one for the grid and the leakage states, each
-single-threaded, with every transient unrolled in one control block so
-that the models load once a process. The inputs are piecewise-linear
+for the screen and one for the grid, and the first of them also runs the
+leakage states. Each is single-threaded, with every transient unrolled in
+one control block so that the models load once a process. The inputs are piecewise-linear
 sources and the loads are capacitors that the control block alters between
 transients, so no transient needs a reset of the circuit (a reset cost
 73 ms on the extracted etm_fa_1). Every process has its own folder under

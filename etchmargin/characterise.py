@@ -31,7 +31,7 @@ SCREEN_LOAD = 0
 PIN_POINT   = (2, SCREEN_LOAD)
 
 # Every run ends in this many seconds or fails; the longest deck, the grid
-# of the full adder, takes about a minute.
+# of the full adder, takes about two minutes on a core of its own.
 RUN_TIMEOUT = 900
 
 START            = 0.05e-9
@@ -59,8 +59,8 @@ NUMBER      = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 MEASURES    = ("delay", "slope", "charge", "pin", "level", "last", "stop", "runs")
 
 
-def _site(cell, corner, what=None):
-    return f"{cell} {what} at {corner.name}" if what else f"{cell} at {corner.name}"
+def _site(cell, corner):
+    return f"{cell} at {corner.name}"
 
 
 # ---- netlist ---------------------------------------------------------------
@@ -160,8 +160,11 @@ def step_after(slew):
 
 
 def settle_after(reach):
-    """Time allowed after the input ramp, less the load's part, where a neighbour's output
-    crossed VDD/2 for the last time reach before the end of its slew."""
+    """Time after the input ramp, less the load's part, for a neighbour whose reach is given.
+
+    A reach runs from the end of the neighbour's ramp to its last crossing of
+    VDD/2, plus its output slew.
+    """
     return max(reach * SETTLE_REACHES, SETTLE_LEAST)
 
 
@@ -435,13 +438,19 @@ def grid_points(arcs, chosen, screened):
             if Point(number, state, edge, slew, load) not in screened]
 
 
-def measure(cell, spec, arcs, corner, netlist, pins, points, leakage, folder, site, known=None):
-    """Figures of every point, the supply current of every leakage state and the transients run."""
-    deck = cell_deck(cell, spec, arcs, corner, netlist, pins, points, leakage, known)
+def measure(cell, spec, arcs, corner, netlist, pins, points, leakage, folder, site, known=None, currents=None):
+    """Figures of every point, the supply current of every leakage state and the transients run.
+
+    The leakage states run in the deck unless an earlier deck gave their
+    currents.
+    """
+    running = leakage if currents is None else ()
+    deck = cell_deck(cell, spec, arcs, corner, netlist, pins, points, running, known)
     lines = run(deck, folder, site)
-    found = records(lines, {"point": (len(points), MEASURES), "leakage": (len(leakage), ("current",))}, site)
+    found = records(lines, {"point": (len(points), MEASURES), "leakage": (len(running), ("current",))}, site)
     figured = {}
-    currents = [found[("leakage", index)]["current"] for index in range(len(leakage))]
+    if currents is None:
+        currents = [found[("leakage", index)]["current"] for index in range(len(leakage))]
     for index, point in enumerate(points):
         arc = arcs[point.arc]
         where = f"{site}, {arc.related}->{arc.pin} state {point.state} {point.edge}"
@@ -459,17 +468,17 @@ def characterise_cell(cell, spec, corner, netlist, pins, folder):
 
     # side states screened on the smallest load
     screen = screen_points(arcs)
-    screened = {}
+    screened, currents = {}, None
     if screen:
-        screened, _, runs = measure(cell, spec, arcs, corner, netlist, pins, screen, states, folder / "screen",
-                                    site)
+        screened, currents, runs = measure(cell, spec, arcs, corner, netlist, pins, screen, states,
+                                           folder / "screen", site)
         transients, loads = transients + runs, loads + 1
     chosen = choose(arcs, screened)
 
     # rest of the chosen rows
     points = grid_points(arcs, chosen, screened)
     figured, currents, runs = measure(cell, spec, arcs, corner, netlist, pins, points, states, folder / "grid",
-                                      site, known_of(screened))
+                                      site, known_of(screened), currents)
     transients, loads = transients + runs, loads + 1
     figured.update(screened)
 

@@ -305,6 +305,7 @@ def fake_run(delays, decks):
                 level = 1.8 if edge == "rise" else 0.0
                 lines.append(line(index, good_values(delay=delay, slope=delay, level=level)))
             elif text.startswith('echo "ETM leakage '):
+                decks.setdefault(f"{folder.name} leakage", []).append(text)
                 lines.append(line(int(text.split()[3]), {"current": -1e-10}, "leakage"))
         return lines
     return run
@@ -321,7 +322,8 @@ def test_grid_rows_run_only_the_chosen_states(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "lef_area", lambda cell: 18.0)
     result, transients, loads = characterise.characterise_cell("etm_fa_1", ADDER, TT, "net.spice", ADDER_PINS,
                                                                tmp_path)
-    assert list(decks) == ["screen", "grid"] and loads == 2
+    assert list(decks) == ["screen", "screen leakage", "grid"] and loads == 2
+    assert len(decks["screen leakage"]) == 8
     assert transients == len(decks["screen"]) + len(decks["grid"])
     sum_a = [entry for entry in decks["grid"] if entry[:2] == ("A", "SUM")]
     assert {entry[2] for entry in sum_a if entry[4] < 3} == {2}

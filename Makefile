@@ -34,7 +34,8 @@ VERILOG      := $(CELLS:%=build/verilog/%.v)
 MAG          := $(CELLS:%=build/mag/%.mag)
 
 .PHONY: all venv tech layout netlist abstract extract characterise verilog mag views test signoff check pending clean \
-        check-relaxed check-contacts check-template own-checks datasheets datasheets-commit restore-decks
+        check-relaxed check-contacts check-template own-checks datasheets datasheets-commit restore-decks \
+        hold-deck
 .DELETE_ON_ERROR:
 .SECONDARY: $(GDS)
 
@@ -184,6 +185,13 @@ signoff: all block-access
 # from what the generator writes.
 restore-decks: venv
 	$(PYTHON) benches/restore/generate.py
+
+# ---- hold bench deck ---------------------------------------------------------
+
+# benches/hold/hold.sp is committed and written again here from the cell
+# specs, and pytest fails while it differs from what the generator writes.
+hold-deck: venv
+	$(PYTHON) benches/hold/generate.py
 
 # ---- datasheets --------------------------------------------------------------
 

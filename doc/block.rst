@@ -92,11 +92,11 @@ cell            count  how it gets into the block
                        inversions around one half adder with a constant 1,
                        and one spare
 ``etm_inv_4``   1      spare only
-``etm_buf_2``   43     ORFS port buffers (30) and resizer buffers (13)
+``etm_buf_2``   42     ORFS port buffers (30) and resizer buffers (12)
 ``etm_conb_1``  1      the tie of the spare group
 ``etm_tap_1``   57     tapcell, at the distance of the etm ORFS platform,
                        section 6
-``etm_fill_1``  1484   filler in every gap after detailed placement
+``etm_fill_1``  1460   filler in every gap after detailed placement
 ==============  =====  ======================================================
 
 The multiplier's function holds no constant, and the resizer's sizing moves
@@ -175,8 +175,8 @@ below, from the stamps that the Makefile prints.
 stage                                       time (s)
 ==========================================  ========
 etm synthesis, cell check, mapped bench     6
-etm floorplan to final GDS                  58
-sky130hs whole flow, both measurements      300
+etm floorplan to final GDS                  72
+sky130hs whole flow, both measurements      218
 ==========================================  ========
 
 7 Comparison with sky130hs
@@ -193,28 +193,28 @@ those of ``make block-compare``.
 ==========================  =======  ========
 figure                      etm      sky130hs
 ==========================  =======  ========
-logic cells                 92       153
-logic cell area (µm²)       2458.34  1700.70
+logic cells                 91       153
+logic cell area (µm²)       2495.10  1700.70
 spare cells with their tie  6        6
-taps and fill               1541     446
-critical path arrival (ns)  10.676   5.331
-slack at 5 ns (ns)          -6.676   -1.331
+taps and fill               1517     446
+critical path arrival (ns)  10.891   5.331
+slack at 5 ns (ns)          -6.891   -1.331
 critical endpoint           p[21]    p[18]
 ==========================  =======  ========
 
 The arrival includes the 1 ns input delay. The etm critical path runs from
-x[2] through a port buffer, an inverted half adder, 21 ``etm_fa_1``, the
-top ``etm_xor2_1`` of the last step and a port buffer to p[21], because
-each of the four steps is a ripple and the carry of one step feeds the
-next. The path enters each later step at an adder's A input (0.64 to
-0.66 ns to COUT) and leaves each earlier step at a SUM output. On sky130hs, ORFS builds
-the carries as a Kogge-Stone tree of AND-OR cells beside 16 full and 21
-half adders (94 cells after synthesis), and its resizer then grows the
-netlist to 153 cells while repairing timing. On etm the 43 ``etm_buf_2``
-are 30 port buffers and 13 that the resizer inserted, and the resizer
-reports that it cannot repair the ripple (RSZ-0062). The etm logic area is 45% larger, and
-neither block meets the 5 ns period. The etm taps and fill outnumber the
-kit's because ``etm_fill_1`` is one site wide.
+x[3] through a port buffer, 21 ``etm_fa_1``, the top ``etm_xor2_1`` of the
+last step and a port buffer to p[21], because each of the four steps is a
+ripple and the carry of one step feeds the next. The path enters each step
+at an adder's A input (0.68 to 0.70 ns to COUT) and leaves each earlier
+step at a SUM output. On sky130hs, ORFS builds the carries as a Kogge-Stone
+tree of AND-OR cells beside 16 full and 21 half adders (94 cells after
+synthesis), and its resizer then grows the netlist to 153 cells while
+repairing timing. On etm the 42 ``etm_buf_2`` are 30 port buffers and 12
+that the resizer inserted, and the resizer reports that it cannot repair
+the ripple (RSZ-0062). The etm logic area is 47% larger, and neither block
+meets the 5 ns period. The etm taps and fill outnumber the kit's because
+``etm_fill_1`` is one site wide.
 
 The global and detailed routers check antennas with the ANTENNAGATEAREA and
 ANTENNADIFFAREA of the cell LEFs, and the last ``make block`` found no net

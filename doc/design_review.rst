@@ -202,7 +202,7 @@ Where the two runs differ, both figures are given.
        tests/test_pcells.py), and the template check holds every cell to
        it (tests/test_templatecheck.py, 28.8 µm fails and 28.32 µm
        passes). The block platform taps every 14.40 µm, which leaves
-       28.32 µm between taps in a row and holds etm_fa_1 (18.24 µm).
+       28.32 µm between taps in a row and holds etm_fa_1 (18.72 µm).
        signoff drc of etm_cmpr42_1 between taps is pending
        (etm:cell:etm_cmpr42_1).
    * - R10

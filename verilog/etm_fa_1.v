@@ -45,12 +45,12 @@ module etm_fa_1 (
     assign SUM = A ^ B ^ CIN;
 
     specify
-        (A => COUT) = (0.569, 0.650);
-        (B => COUT) = (0.607, 0.637);
-        (CIN => COUT) = (0.258, 0.399);
-        (A => SUM) = (0.451, 0.480);
-        (B => SUM) = (0.512, 0.548);
-        (CIN => SUM) = (0.323, 0.409);
+        (A => COUT) = (0.620, 0.705);
+        (B => COUT) = (0.606, 0.656);
+        (CIN => COUT) = (0.257, 0.396);
+        (A => SUM) = (0.512, 0.545);
+        (B => SUM) = (0.447, 0.483);
+        (CIN => SUM) = (0.324, 0.410);
     endspecify
 endmodule
 `endcelldefine

@@ -83,6 +83,14 @@ class Adder(cpl.Layout):
         the diffusion's end and the pin's right edge.
         """
         gate = snap(max(end + DIFF_SPACE + CUT_IN_DIFF + CUT + CUT_TO_GATE, li_x1 + LI_SPACE + CUT + CUT_TO_GATE))
+
+        # A landing that the output column would only partly cover moves the
+        # inverter right of it, because the router's cut there would stick out
+        # of the pin.
+        drain = snap(gate + self.length + CUT_TO_GATE)
+        for track in self.tracks:
+            if track - MCON / 2 < drain - 1e-9 and drain < track + MCON / 2 + 1e-9:
+                gate = snap(gate + track + MCON / 2 + template.GRID - drain)
         source = snap(gate - CUT_TO_GATE - CUT)
         drain = snap(gate + self.length + CUT_TO_GATE)
         end = snap(drain + CUT + CUT_IN_DIFF)
@@ -189,51 +197,48 @@ def first_level(adder):
     adder.gate(gate_bt2, adder.low, BRIDGE_Y[1], length)
     adder.poly(gate_bt1, BRIDGE_Y[0], gate_bt2 + length, BRIDGE_Y[1])
     licon_bt = adder.pad_right(gate_bt2)
-    adder.li(licon_bt, PAD_Y[0], licon_bt + CUT, top("L5"))
-    adder.li(pass_an, strap_n[0], pass_an + CUT, PAD_Y[1])
+    adder.li(licon_bt, PAD_Y[0], licon_bt + CUT, top("L3"))
     adder.li(pass_xq, strap_n[0], pass_xq + CUT, top("L6"))
     adder.wire("L3", drain_an, licon_an, pass_an)
-    adder.via(pass_xp, "L2")
-    return dict(licon_bt=licon_bt, channel_x0=gate_bn1, x_p=pass_xp, x_q=pass_xq,
+
+    # a_n rises to L4 and a_t drops to L1 for the carry multiplexer; x_p
+    # rises to L5 for the latch and the second level
+    adder.li(pass_an, strap_n[0], pass_an + CUT, top("L4"))
+    adder.li(pass_xp, strap_n[0], pass_xp + CUT, top("L5"))
+    adder.via(pass_at, "L1")
+    return dict(licon_bt=licon_bt, channel_x0=gate_bn1, x_p=pass_xp, x_q=pass_xq, a_n=pass_an, a_t=pass_at,
                 li_x1=snap(pass_at + CUT), end=snap(pass_at + CUT + CUT_IN_DIFF))
 
 
 # ---- B input ---------------------------------------------------------------
 
 def b_input(adder, places):
-    """b_t |b_n| VGND |B| b_n and pin B on the next track; b_n leaves under the row."""
+    """b_t |b_n| VGND |B| b_n and pin B on the next track; B drives pass gates only."""
     buffers = adder.buffers(places["end"], places["li_x1"], places["channel_x0"])
     track = adder.track_from(buffers["licon_in"], "B")
     pin_x1, pad_x1 = adder.input_pin("B", buffers["licon_in"], buffers["gate_in"], track)
 
-    # b_t: L5 from the bridge contact, L1 on to the multiplexer
-    riser_bt = buffers["riser_t"]
-    adder.li(riser_bt, LEVELS["L1"], riser_bt + CUT, adder.strap_n[0])
-    adder.wire("L5", places["licon_bt"], riser_bt)
-    adder.via(riser_bt, "L1")
-    adder.li(buffers["drain_n"], UNDER_Y[0], buffers["drain_n"] + CUT, adder.strap_n[0])
-
-    # x_p climbs from L2 to L5 over the b_n column
-    climb = snap(riser_bt + CUT + 2 * M1_END + M1_SPACE)
-    adder.run("L2", places["x_p"], climb)
-    adder.jog(climb, "L2", "L5")
-    return dict(b_t=riser_bt, b_n=buffers["drain_n"], x_p_climb=climb, pin_x1=pin_x1, pad_x1=pad_x1, track_b=track)
+    # b_t back to the bridge contact on L3
+    adder.wire("L3", places["licon_bt"], buffers["riser_t"])
+    return dict(pin_x1=pin_x1, pad_x1=pad_x1, track_b=track)
 
 
 # ---- carry multiplexer -----------------------------------------------------
 
 def carry(adder, places):
-    """b_t |x_q| k_p |x_p| c_t under the x latch, b_n |x_q| k_q |x_p| c_n, the k latch and COUT."""
+    """a_t |x_q| k_p |x_p| c_t under the x latch, a_n |x_q| k_q |x_p| c_n, the k latch and COUT."""
     length = adder.length
     strap_n = adder.strap_n
     band = adder.band("pfet_01v8", adder.device("MPX0").w, top=True)
     strap_l = band.strap()
 
-    # columns; the x_q contact sits left of its gate, over the b_t terminal.
-    # The b_t climb keeps m1.2 from a router's via on pin B's track.
+    # columns; the a_n drop sits right of pin B, and the x_q contact left of
+    # its gate, over the a_t terminal. The a_t climb keeps m1.2 from a
+    # router's via on pin B's track.
+    drop_an = snap(places["pin_x1"] + LI_SPACE)
     gate_q1 = snap(max(places["pad_x1"] + POLY_SPACE + PAD_SIDE + CUT + LI_SPACE - CUT_TO_GATE - length,
-                       places["pin_x1"] + LI_SPACE + CUT + CUT_TO_GATE,
-                       places["track_b"] + MCON / 2 + 2 * M1_END + M1_SPACE + CUT + CUT_TO_GATE))
+                       places["track_b"] + MCON / 2 + 2 * M1_END + M1_SPACE + CUT + CUT_TO_GATE,
+                       drop_an + MCON + 2 * M1_END + M1_SPACE + LI_SPACE + CUT - CUT_TO_GATE - length))
     drain_bt = snap(gate_q1 - CUT_TO_GATE - CUT)
     drain_kp = snap(gate_q1 + length + CUT_TO_GATE)
     gate_p1 = snap(drain_kp + CUT + CUT_TO_GATE)
@@ -273,14 +278,16 @@ def carry(adder, places):
     adder.li(licon_xp, PAD_Y[0], licon_xp + CUT, top("L5"))
     adder.wire("L4", licon_xq, drain_ct)
 
-    # b_t arrives on L1 and climbs to L2 over its terminal
-    adder.run("L1", places["b_t"], drain_bt)
+    # a_t arrives on L1 and climbs to L2 over its terminal
+    adder.run("L1", places["a_t"], drain_bt)
     adder.jog(drain_bt, "L1", "L2")
     adder.via(drain_bt, "L2")
 
-    # b_n arrives under the row
+    # a_n crosses pin B on L4, drops right of it and runs under the row
+    adder.li(drop_an, UNDER_Y[0], drop_an + CUT, top("L4"))
+    adder.wire("L4", places["a_n"], drop_an)
+    adder.li(drop_an, UNDER_Y[0], drain_bn + CUT, UNDER_Y[1])
     adder.li(drain_bn, UNDER_Y[0], drain_bn + CUT, strap_n[1])
-    adder.li(places["b_n"], UNDER_Y[0], drain_bn + CUT, UNDER_Y[1])
 
     # c_t rises to L3 under the x_q drop and steps up to L4 beside it
     adder.li(drain_ct, strap_n[0], drain_ct + CUT, top("L3"))
@@ -326,8 +333,7 @@ def second_level(adder, places):
     adder.li(pass_xp, UNDER_Y[0], pass_xp + CUT, strap_n[1])
     adder.li(drain_xp, UNDER_Y[0], pass_xp + CUT, UNDER_Y[1])
     adder.li(pass_xq, strap_n[0], pass_xq + CUT, top("L6"))
-    adder.wire("L5", places["x_p_latch"], places["x_p"], drain_xp)
-    adder.run("L5", places["x_p_climb"], drain_xp)
+    adder.wire("L5", places["x_p_from"], places["x_p_latch"], places["x_p"], drain_xp)
     adder.wire("L6", places["x_q_from"], places["x_q"], pass_xq)
 
     # c_n gates hang from the channel, c_t gates share a bridge
@@ -373,5 +379,5 @@ def draw(spec):
     places = first_level(adder)
     places.update(b_input(adder, places))
     carried = carry(adder, places)
-    second_level(adder, dict(carried, x_p_climb=places["x_p_climb"], x_q_from=places["x_q"]))
+    second_level(adder, dict(carried, x_p_from=places["x_p"], x_q_from=places["x_q"]))
     return adder.row.component

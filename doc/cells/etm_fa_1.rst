@@ -21,8 +21,8 @@ pair           function                    gated by               sources
 =============  ==========================  =====================  ===============
 x_p, x_q       A ^ B and its complement    b_t, b_n               a_t, a_n
 s_p, s_q       A ^ B ^ CIN and complement  c_t, c_n               x_p, x_q
-k_p, k_q       (A ^ B) ? CIN : B, and      x_p, x_q               c_t, b_t and
-               its complement                                     c_n, b_n
+k_p, k_q       (A ^ B) ? CIN : A, and      x_p, x_q               c_t, a_t and
+               its complement                                     c_n, a_n
 =============  ==========================  =====================  ===============
 
 SUM is the output inverter on s_q and COUT the output inverter on k_q. The
@@ -30,14 +30,20 @@ restored x_p and x_q drive the gates of the carry multiplexer and the
 sources of the second level, so every internal node that drives a pass gate
 is restored, and no output inverter is driven from an unrestored node.
 
-Three choices come from a pre-layout study of a CPL full adder on the same
+Where A ^ B is 0 the carry multiplexer passes A (A and B are equal there).
+A drives the sources of the first pass pair, so x_p and x_q follow a change
+of A through one pass device, and the multiplexer's select moves together
+with its data. A change of B moves only the select, between two data inputs
+that are equal. COUT therefore holds its level on every transition whose
+function holds it, which the hold bench of section 4 checks after
+extraction.
+
+Two choices come from a pre-layout study of a CPL full adder on the same
 models. The second level is gated by the full-swing CIN rails with the
 restored A ^ B pair on its sources, which was about 7% faster than gating it
-with A ^ B, because A to SUM then does not wait for the first latch. The
-carry multiplexer passes B, not A, where A ^ B is 0 (the two are equal
-there), which removed a glitch on COUT and saved about 5% of the energy.
-Pass and latch devices are at the minimum width of 0.42 µm, because wider
-ones added gate energy and no speed.
+with A ^ B, because A to SUM then does not wait for the first latch. Pass
+and latch devices are at the minimum width of 0.42 µm, because wider ones
+added gate energy and no speed.
 
 The devices are listed below by group. Every length is 0.15 µm, every NMOS
 is 0.42 µm wide, every inverter PMOS 1.12 µm and every latch PMOS 0.42 µm.
@@ -70,35 +76,36 @@ SUM:
 ======  ===========  ===========  ===========  ============  ============  ============  ============
 corner  x1           x2           x4           x8            x16           x24           x32
 ======  ===========  ===========  ===========  ============  ============  ============  ============
-tt      0.000 240ps  0.000 279ps  0.000 378ps  0.000 610ps   0.000 1263ps  0.000 2160ps  0.000 3276ps
-ss      0.000 411ps  0.000 494ps  0.000 754ps  0.000 1627ps  0.757 5032ps  1.000 none    1.000 none
-sf      0.000 215ps  0.000 256ps  0.000 334ps  0.000 505ps   0.000 884ps   0.000 1285ps  0.000 1708ps
-fs      0.000 287ps  0.000 347ps  0.000 546ps  0.000 1375ps  0.997 none    1.000 none    1.000 none
+tt      0.000 230ps  0.000 271ps  0.000 385ps  0.000 660ps   0.000 1413ps  0.000 2434ps  0.000 3711ps
+ss      0.000 385ps  0.000 504ps  0.000 886ps  0.000 1903ps  1.000 late    1.000 none    1.000 none
+sf      0.000 218ps  0.000 249ps  0.000 322ps  0.000 517ps   0.000 929ps   0.000 1362ps  0.000 1818ps
+fs      0.000 271ps  0.000 360ps  0.000 664ps  0.000 1585ps  0.999 none    1.000 none    1.000 none
 ======  ===========  ===========  ===========  ============  ============  ============  ============
 
 COUT:
 
-======  ===========  ===========  ===========  ============  ============  =============  =============
-corner  x1           x2           x4           x8            x16           x24            x32
-======  ===========  ===========  ===========  ============  ============  =============  =============
-tt      0.000 264ps  0.000 282ps  0.000 360ps  0.000 574ps   0.000 1208ps  0.000 2112ps   0.000 3304ps
-ss      0.000 438ps  0.000 477ps  0.000 692ps  0.000 1405ps  0.000 4201ps  1.000 late     1.000 late
-sf      0.000 252ps  0.000 257ps  0.000 316ps  0.000 450ps   0.000 771ps   0.000 1143ps   0.000 1558ps
-fs      0.000 290ps  0.000 328ps  0.000 490ps  0.000 1103ps  0.000 4500ps  1.000 late     1.000 none
-======  ===========  ===========  ===========  ============  ============  =============  =============
+======  ===========  ===========  ===========  ============  ============  ============  ============
+corner  x1           x2           x4           x8            x16           x24           x32
+======  ===========  ===========  ===========  ============  ============  ============  ============
+tt      0.000 279ps  0.000 293ps  0.000 385ps  0.000 618ps   0.000 1273ps  0.000 2168ps  0.000 3298ps
+ss      0.000 468ps  0.000 512ps  0.000 760ps  0.000 1555ps  0.002 4640ps  1.000 late    1.000 none
+sf      0.000 264ps  0.000 266ps  0.000 353ps  0.000 530ps   0.000 908ps   0.000 1307ps  0.000 1724ps
+fs      0.000 313ps  0.000 356ps  0.000 542ps  0.000 1252ps  0.961 5126ps  1.000 late    1.000 none
+======  ===========  ===========  ===========  ============  ============  ============  ============
 
 "late" marks a crossing found only in a later window, after the output had
 failed its own. SUM settles with the latches eight times wider than drawn
 at every corner and fails first at sixteen times, at ss and fs, where two
-latched levels stand in series. COUT settles up to sixteen times and fails
-at twenty-four times, at ss and fs. The drawn latches are therefore at
+latched levels stand in series. COUT settles with the latches eight times
+wider at every corner, fails first at sixteen times at fs and at
+twenty-four times at ss. The drawn latches are therefore at
 least eight times narrower than latches that lose the fight on the
 schematic. Mismatch and extraction are left to the restore proof.
 
 3 Layout
 ========
 
-The cell is 38 sites wide (18.24 µm), well inside the 28.5 µm that a
+The cell is 39 sites wide (18.72 µm), well inside the 28.5 µm that a
 tapless cell may take. From left to right it holds pin A with the A buffers
 and the first pass pair, the B buffers and pin B, the two carry pairs with
 the x latch drawn above the first of them on its x_q and x_p gate columns,
@@ -106,13 +113,19 @@ the k latch and the COUT inverter, the second pass pair with the s latch and
 the SUM inverter, and the CIN buffers with pin CIN on the last track. The
 pins hold four or six landings each (section 4.3 of the row template
 document). The complement rails b_n and c_n reach their gates on poly
-channels of up to 5.08 µm, so the cell is extracted with wire resistance,
+channels of up to 5.34 µm, so the cell is extracted with wire resistance,
 as the other CPL cells are. Six met1 levels carry the longer routes, and
 routes that cross a pin keep off the two lowest landings of that pin.
 
-A narrower cell was not reached. The present arrangement needs 17.96 µm
-even with every column on its track, which is more than 37 sites
-(17.76 µm), so a narrower cell needs narrower latches.
+The A rails reach the carry pairs across the B buffers on met1. a_t runs on
+the lowest level to the first carry pair. a_n crosses pin B on the fourth
+level, drops on li1 right of the pin and runs under the NMOS straps to the
+second carry pair. B drives pass gates only, so b_t returns to its bridge
+contact on the third level.
+
+A narrower cell was not reached. The generator reports that the present
+arrangement needs 18.61 µm, which is more than 38 sites (18.24 µm), so a
+narrower cell needs narrower latches or another route for a_n.
 
 4 Restore proof
 ===============

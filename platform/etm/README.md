@@ -66,14 +66,14 @@ The grid is the sky130hs one. Met1 follow-pins 0.48 µm wide run on the cell rai
 
 ## 6 Taps
 
-OpenROAD's `tapcell -distance D` puts a tap every 2D in a row and shifts the next row by D. The two rows that share a well therefore have a tap every D, and the farthest point from a tap is at a row end, D + 0.24 µm from the centre of the first tap. The latch-up distance of 15 µm gives D ≤ 14.76 µm, and the largest whole number of sites is 30, so D = 14.40 µm and the farthest point is 14.64 µm from a tap. Between the taps of one row 2D − 0.48 = 28.32 µm are free, which holds the widest cell (`etm_fa_1`, 18.24 µm). In the first and last rows tapcell halves the pitch, and the 13.92 µm left between their taps cannot hold `etm_fa_1`, so the placer keeps that cell out of those two rows. These positions were read from the placed csd_mult (taps at 16.80, 45.60 and 74.40 µm in one row and 31.20 and 60.00 µm in the next).
+OpenROAD's `tapcell -distance D` puts a tap every 2D in a row and shifts the next row by D. The two rows that share a well therefore have a tap every D, and the farthest point from a tap is at a row end, D + 0.24 µm from the centre of the first tap. The latch-up distance of 15 µm gives D ≤ 14.76 µm, and the largest whole number of sites is 30, so D = 14.40 µm and the farthest point is 14.64 µm from a tap. Between the taps of one row 2D − 0.48 = 28.32 µm are free, which holds the widest cell (`etm_fa_1`, 18.72 µm). In the first and last rows tapcell halves the pitch, and the 13.92 µm left between their taps cannot hold `etm_fa_1`, so the placer keeps that cell out of those two rows. These positions were read from the placed csd_mult (taps at 16.80, 45.60 and 74.40 µm in one row and 31.20 and 60.00 µm in the next).
 
 ## 7 Synthesis
 
 The library has no single-output AND, OR or NAND cell, so a block must reduce to full and half adders, inverters, XORs, buffers and ties. ABC cannot map onto such a library at all: it decomposes every netlist into AND gates and stops with "ABC failed with status B", even for a lone inverter. The platform keeps ABC out of the mapping as follows. Synth's own generic ABC pass is left out as well (`SYNTH_ARGS` holds `-noabc`), because it has no cell of this library to aim at and it reordered the XOR pair of an adder's top bit so that the late carry passed both gates.
 
 1. `cells_adders_etm.v` joins synth's own techmap (`SYNTH_OPERATIONS_ARGS`). It turns each `$alu` into a ripple of one-bit `$fa` cells and each `$fa` into `etm_fa_1`, or into `etm_ha_1` where one input is a constant (with inverted inputs and outputs for a constant 1). Constant operand bits and constant carries are passed as literals, because techmap sees a constant only at a cell's own inputs.
-   The top bit of an `$alu` takes its sum from two XORs, with the carry into the bit on the second, and its carry from an `$fa` beside them. The top carry is seldom read, and Yosys then removes that adder, which leaves two `etm_xor2_1` (36 sites, 0.28 to 0.33 ns from either input at tt) in place of an `etm_fa_1` (38 sites, 0.36 to 0.44 ns from CIN to SUM at tt). The delays are those of the cells' datasheets, section 4. An `$alu` whose top carry is read keeps the adder as well as the XORs.
+   The top bit of an `$alu` takes its sum from two XORs, with the carry into the bit on the second, and its carry from an `$fa` beside them. The top carry is seldom read, and Yosys then removes that adder, which leaves two `etm_xor2_1` (36 sites, 0.28 to 0.33 ns from either input at tt) in place of an `etm_fa_1` (39 sites, 0.36 to 0.44 ns from CIN to SUM at tt). The delays are those of the cells' datasheets, section 4. An `$alu` whose top carry is read keeps the adder as well as the XORs.
 2. `cells_gates_etm.v` maps the inverters and XORs that remain. ORFS runs it through `LATCH_MAP_FILE`, the last techmap before ABC (the library has no latch).
 3. ABC then finds nothing to map. Any other gate that survives reaches ABC, and synthesis stops with the error above. Running ORFS synthesis on a one-line `a & b` module shows this.
 4. After synthesis `python -m etchmargin.platform --cells NETLIST` fails unless every instance is `etm_fa_1`, `etm_ha_1`, `etm_inv_1`, `etm_xor2_1`, `etm_buf_2` or `etm_conb_1`.

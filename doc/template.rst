@@ -120,9 +120,9 @@ etm_conb_1  HI    0.24         3
 etm_conb_1  LO    1.20         2
 etm_fa_1    A     0.24         4
 etm_fa_1    B     5.52         4
-etm_fa_1    CIN   18.00        4
+etm_fa_1    CIN   18.48        4
 etm_fa_1    COUT  11.28        6
-etm_fa_1    SUM   16.08        6
+etm_fa_1    SUM   16.56        6
 etm_ha_1    A     0.24         4
 etm_ha_1    B     10.32        4
 etm_ha_1    COUT  8.40         6

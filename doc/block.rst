@@ -128,7 +128,7 @@ bench on the mapped netlist              CSD_MULT PASS: 256 of 256 inputs
 mapped cells                             CELLS PASS: 62 instances of 5 cells
 ORFS synthesis of ``a & b`` on etm       ERROR: ABC failed with status 6
 detailed route                           0 violations
-pin access of the routed block           PIN ACCESS PASS: 294 instance signal
+pin access of the routed block           PIN ACCESS PASS: 292 instance signal
                                          pins judged
 =======================================  =====================================
 

@@ -82,7 +82,7 @@ PREFIX_PIN_hold_peak  hold.PREFIX_PIN_hold_peak   0.5    no (stretch)
 
 The figures below were printed by ``signoff sim signoff/etchmargin.toml
 hold --corner tt --samples 0 -j 1`` and the same with ``--corner ss``, on
-the extracted netlists of the cells of commit be7d62d.
+the extracted netlists of the present cells.
 
 =========  ==========  ==========  ==========  ==========
 output     ratio tt    ratio ss    peak tt     peak ss
@@ -90,13 +90,26 @@ output     ratio tt    ratio ss    peak tt     peak ss
 xor2 X     0           0           0           0
 ha COUT    0           0           0.0157      0.0176
 ha SUM     0           0           0           0
-fa COUT    1.0797      1.0395      1.0168      1.0193
+fa COUT    0           0           0.1897      0.0238
 fa SUM     0           0           0           0
 =========  ==========  ==========  ==========  ==========
 
-Only one edge crosses VDD/2. When B rises with A = CIN = 0, COUT of
-etm_fa_1 pulses to VDD and is back after the bound at every load. The
-arc that gives the delay is A to COUT cell_fall at both corners.
+No held output crosses VDD/2. The largest peak is that of etm_fa_1 COUT
+when A falls with B = CIN = 1, at the smallest load (0.5 fF), and it falls
+to 0.061 VDD at 8 fF.
+
+3.1 Planted fault
+-----------------
+
+tests/faults/fa_mux_b_data.patch feeds the carry multiplexer of etm_fa_1
+from B where A ^ B is 0, in the layout, the spec and the CDL, and puts back
+the Liberty tables characterised on that layout. It is a [[fault]] of
+signoff/etchmargin.toml that must fail fa_cout_hold. The figures below were
+printed by the commands of section 3 on that layout, at commit be7d62d,
+whose GDS of etm_fa_1 equals the one the patch builds. Only one edge crosses
+VDD/2: when B rises with A = CIN = 0, COUT pulses to VDD and is back after
+the bound at every load. The arc that gives the delay is A to COUT
+cell_fall at both corners.
 
 =====  =======  ========  =========  =========  =======
 corner load     slew      D          back       ratio
@@ -107,8 +120,11 @@ ss     0.5 fF   41.8 ps   1.0206 ns  1.1139 ns  1.0395
 ss     8 fF     41.8 ps   1.1160 ns  1.2031 ns  1.0267
 =====  =======  ========  =========  =========  =======
 
-The row fa_cout_hold stands open as etchmargin:spec:fa_cout_hold in
-signoff/pending.
+The bound comes from the Liberty, so the row passes a pulse that ends
+within the delays that a timing tool already waits for. With the present
+Liberty, whose A to COUT delays are about 8% longer, the same layout would
+be back within the bound at tt (0.6743 ns against about 0.68 ns at 0.5 fF,
+read from the present tables), so the patch carries its own tables.
 
 4 Accuracy
 ==========
@@ -130,8 +146,8 @@ The 5 ps run was made by ``signoff sim`` on one core, and its time includes
 signoff's preparation. The others were made by ``ngspice -b`` on one core
 in a copy of its run folder with the step limit changed. Each time is a
 single run on a machine shared with other work. The back time and delay at
-tt and 8 fF agree with the measurement of the repair issue (0.735 ns against
-0.657 ns).
+tt and 8 fF on the layout of section 3.1 agree with a separate measurement
+of that layout with its own bench (0.735 ns against 0.657 ns).
 
 In tests/test_hold.py a behavioural etm_ha_1 whose COUT drive is at VDD for
 200 ps, through 10 kΩ into 8 fF, is run by ngspice with the bench's step

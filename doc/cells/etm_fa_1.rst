@@ -130,21 +130,28 @@ narrower cell needs narrower latches or another route for a_n.
 4 Restore proof
 ===============
 
-The restore proof rows of signoff/etchmargin.toml gave the figures below on
-the extracted netlist in ``signoff run signoff/etchmargin.toml --only spec``.
+The restore proof and hold bench rows of signoff/etchmargin.toml gave the
+figures below on the extracted netlist in ``signoff run
+signoff/etchmargin.toml``. The hold rows are described in the hold bench
+document, and a hold ratio of 0 means that no held output crossed VDD/2.
 
-=================================  ============  ==============  ==============  ==============
-row                                limit         tt              ss              30 samples, tt
-=================================  ============  ==============  ==============  ==============
-SUM settle error (share of VDD)    at most 0.1   6.9e-07         1.6e-05         1.1e-06 worst
-COUT settle error                  at most 0.1   7.9e-07         2.5e-05         1.3e-06 worst
-static current per transistor      at most 1 nA  0.045 nA        0.27 nA         not run
-SUM NM_L / NM_H (share of VDD)     at least 0.3  0.490 / 0.488   0.533 / 0.452   not run
-COUT NM_L / NM_H                   at least 0.3  0.490 / 0.488   0.533 / 0.452   not run
-=================================  ============  ==============  ==============  ==============
+==================================  ============  ==============  ==============  ==============
+row                                 limit         tt              ss              30 samples, tt
+==================================  ============  ==============  ==============  ==============
+SUM settle error (share of VDD)     at most 0.1   8.8e-07         2.2e-05         1.3e-06 worst
+COUT settle error                   at most 0.1   1.0e-06         3.4e-05         1.5e-06 worst
+static current per transistor       at most 1 nA  0.045 nA        0.27 nA         not run
+SUM NM_L / NM_H (share of VDD)      at least 0.3  0.479 / 0.485   0.452 / 0.452   not run
+COUT NM_L / NM_H                    at least 0.3  0.493 / 0.482   0.452 / 0.448   not run
+SUM / COUT hold ratio               at most 1     0 / 0           0 / 0           not run
+held COUT peak (share of VDD)       printed       0.190           0.024           not run
+==================================  ============  ==============  ==============  ==============
 
-5 Planted fault
-===============
+The held COUT peak is that of A falling with B = CIN = 1 at 0.5 fF. SUM
+switches on every single-input transition, so it is never held.
+
+5 Planted faults
+================
 
 tests/faults/fa_latch_cut.patch deletes the met1 wire that joins the drain
 of the x latch PMOS MPX0 (node x_q) to the gate of its partner MPX1. It is
@@ -152,3 +159,8 @@ a [[fault]] of signoff/etchmargin.toml that must fail lvs, and signoff's
 faults check catches it: netgen finds 22 nets in the layout against 21 in
 the schematic, with x_q in two halves. The kit's DRC and the relaxed DRC
 both pass on the cut layout.
+
+tests/faults/fa_mux_b_data.patch feeds the carry multiplexer from B where
+A ^ B is 0 and puts back the Liberty tables of that layout. It must fail
+fa_cout_hold, and signoff's faults check catches it with a hold ratio of
+1.080 at tt and 1.040 at ss (hold bench document, section 3.1).

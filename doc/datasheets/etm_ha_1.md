@@ -141,24 +141,32 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_ha_1, one line for each condition. Mismatch samples at one condition share a line. The limit is the row's own, and signoff's report.json holds the verdict.
 
-| Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
-|-------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| ha_sum_settle           | at most 0.1 VDD  | tt        | 1      | 5.2844e-07 | 5.2844e-07 | VDD  | layout  |
-| ha_sum_settle           | at most 0.1 VDD  | ss        | 1      | 5.2955e-06 | 5.2955e-06 | VDD  | layout  |
-| ha_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 3.8156e-07 | 1.0124e-06 | VDD  | layout  |
-| ha_cout_settle          | at most 0.1 VDD  | tt        | 1      | 5.4296e-05 | 5.4296e-05 | VDD  | layout  |
-| ha_cout_settle          | at most 0.1 VDD  | ss        | 1      | 0.00012763 | 0.00012763 | VDD  | layout  |
-| ha_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 4.8104e-05 | 6.1177e-05 | VDD  | layout  |
-| ha_static               | at most 1e-09 A  | tt        | 1      | 4.5469e-11 | 4.5469e-11 | A    | layout  |
-| ha_static               | at most 1e-09 A  | ss        | 1      | 2.7937e-10 | 2.7937e-10 | A    | layout  |
-| ha_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD  | layout  |
-| ha_sum_nm_low           | at least 0.3 VDD | ss        | 1      | 0.5328     | 0.5328     | VDD  | layout  |
-| ha_sum_nm_high          | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD  | layout  |
-| ha_sum_nm_high          | at least 0.3 VDD | ss        | 1      | 0.4515     | 0.4515     | VDD  | layout  |
-| ha_cout_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4833     | 0.4833     | VDD  | layout  |
-| ha_cout_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5241     | 0.5241     | VDD  | layout  |
-| ha_cout_nm_high         | at least 0.3 VDD | tt        | 1      | 0.4866     | 0.4866     | VDD  | layout  |
-| ha_cout_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4506     | 0.4506     | VDD  | layout  |
+| Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit  | Netlist |
+|-------------------------|------------------|-----------|--------|------------|------------|-------|---------|
+| ha_sum_settle           | at most 0.1 VDD  | tt        | 1      | 5.2844e-07 | 5.2844e-07 | VDD   | layout  |
+| ha_sum_settle           | at most 0.1 VDD  | ss        | 1      | 5.2955e-06 | 5.2955e-06 | VDD   | layout  |
+| ha_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 3.8156e-07 | 1.0124e-06 | VDD   | layout  |
+| ha_cout_settle          | at most 0.1 VDD  | tt        | 1      | 5.4364e-05 | 5.4364e-05 | VDD   | layout  |
+| ha_cout_settle          | at most 0.1 VDD  | ss        | 1      | 0.00012763 | 0.00012763 | VDD   | layout  |
+| ha_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 4.8016e-05 | 6.1177e-05 | VDD   | layout  |
+| ha_static               | at most 1e-09 A  | tt        | 1      | 4.5469e-11 | 4.5469e-11 | A     | layout  |
+| ha_static               | at most 1e-09 A  | ss        | 1      | 2.7937e-10 | 2.7937e-10 | A     | layout  |
+| ha_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD   | layout  |
+| ha_sum_nm_low           | at least 0.3 VDD | ss        | 1      | 0.5328     | 0.5328     | VDD   | layout  |
+| ha_sum_nm_high          | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD   | layout  |
+| ha_sum_nm_high          | at least 0.3 VDD | ss        | 1      | 0.4515     | 0.4515     | VDD   | layout  |
+| ha_cout_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4833     | 0.4833     | VDD   | layout  |
+| ha_cout_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5241     | 0.5241     | VDD   | layout  |
+| ha_cout_nm_high         | at least 0.3 VDD | tt        | 1      | 0.4866     | 0.4866     | VDD   | layout  |
+| ha_cout_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4506     | 0.4506     | VDD   | layout  |
+| ha_cout_hold            | at most 1 bound  | tt        | 1      | 0          | 0          | bound | layout  |
+| ha_cout_hold            | at most 1 bound  | ss        | 1      | 0          | 0          | bound | layout  |
+| ha_sum_hold             | at most 1 bound  | tt        | 1      | 0          | 0          | bound | layout  |
+| ha_sum_hold             | at most 1 bound  | ss        | 1      | 0          | 0          | bound | layout  |
+| ha_cout_hold_peak       | at most 0.5 VDD  | tt        | 1      | 0.015741   | 0.015741   | VDD   | layout  |
+| ha_cout_hold_peak       | at most 0.5 VDD  | ss        | 1      | 0.017603   | 0.017603   | VDD   | layout  |
+| ha_sum_hold_peak        | at most 0.5 VDD  | tt        | 1      | 0          | 0          | VDD   | layout  |
+| ha_sum_hold_peak        | at most 0.5 VDD  | ss        | 1      | 0          | 0          | VDD   | layout  |
 
 Source: signoff run signoff/etchmargin.toml, spec/values.csv.
 

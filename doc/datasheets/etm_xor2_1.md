@@ -122,17 +122,21 @@ Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by p
 
 The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_xor2_1, one line for each condition. Mismatch samples at one condition share a line. The limit is the row's own, and signoff's report.json holds the verdict.
 
-| Row                    | Limit            | Condition | Values | Least      | Greatest   | Unit | Netlist |
-|------------------------|------------------|-----------|--------|------------|------------|------|---------|
-| xor2_x_settle          | at most 0.1 VDD  | tt        | 1      | 5.5474e-07 | 5.5474e-07 | VDD  | layout  |
-| xor2_x_settle          | at most 0.1 VDD  | ss        | 1      | 5.3021e-06 | 5.3021e-06 | VDD  | layout  |
-| xor2_x_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 2.5843e-07 | 8.218e-07  | VDD  | layout  |
-| xor2_static            | at most 1e-09 A  | tt        | 1      | 5.6461e-11 | 5.6461e-11 | A    | layout  |
-| xor2_static            | at most 1e-09 A  | ss        | 1      | 3.4046e-10 | 3.4046e-10 | A    | layout  |
-| xor2_x_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD  | layout  |
-| xor2_x_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5328     | 0.5328     | VDD  | layout  |
-| xor2_x_nm_high         | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD  | layout  |
-| xor2_x_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD  | layout  |
+| Row                    | Limit            | Condition | Values | Least      | Greatest   | Unit  | Netlist |
+|------------------------|------------------|-----------|--------|------------|------------|-------|---------|
+| xor2_x_settle          | at most 0.1 VDD  | tt        | 1      | 5.5474e-07 | 5.5474e-07 | VDD   | layout  |
+| xor2_x_settle          | at most 0.1 VDD  | ss        | 1      | 5.3021e-06 | 5.3021e-06 | VDD   | layout  |
+| xor2_x_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 2.5843e-07 | 8.218e-07  | VDD   | layout  |
+| xor2_static            | at most 1e-09 A  | tt        | 1      | 5.6461e-11 | 5.6461e-11 | A     | layout  |
+| xor2_static            | at most 1e-09 A  | ss        | 1      | 3.4046e-10 | 3.4046e-10 | A     | layout  |
+| xor2_x_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4958     | 0.4958     | VDD   | layout  |
+| xor2_x_nm_low          | at least 0.3 VDD | ss        | 1      | 0.5328     | 0.5328     | VDD   | layout  |
+| xor2_x_nm_high         | at least 0.3 VDD | tt        | 1      | 0.4876     | 0.4876     | VDD   | layout  |
+| xor2_x_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD   | layout  |
+| xor2_x_hold            | at most 1 bound  | tt        | 1      | 0          | 0          | bound | layout  |
+| xor2_x_hold            | at most 1 bound  | ss        | 1      | 0          | 0          | bound | layout  |
+| xor2_x_hold_peak       | at most 0.5 VDD  | tt        | 1      | 0          | 0          | VDD   | layout  |
+| xor2_x_hold_peak       | at most 0.5 VDD  | ss        | 1      | 0          | 0          | VDD   | layout  |
 
 Source: signoff run signoff/etchmargin.toml, spec/values.csv.
 

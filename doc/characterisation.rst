@@ -23,6 +23,9 @@ tt      tt       1.80   25 C         ``lib/etm_tt_025C_1v80.lib``
 ss      ss       1.60   100 C        ``lib/etm_ss_100C_1v60.lib``
 ======  =======  =====  ===========  ============================
 
+The ss library bounds delay at 100 C only. At 1.60 V the kit's devices can
+be slower when cold, and no cold slow corner is characterised.
+
 The timing arcs are derived from each output's function. An input forms an
 arc with an output where some state of the other inputs (a side state) makes
 the output follow it, and the sense is positive, negative or non-unate from
@@ -39,8 +42,10 @@ The tables are 5 by 5, indexed by input slew (20% to 80%) and output load.
 The ranges were set by the cells before the routed block existed, and they
 have not been compared with the slews and loads of that block since. The
 smallest slew is that of a strong driver on a short wire. The largest,
-1.5 ns, is above the 0.94 to 1.05 ns slew of etm_inv_1 itself driving
-0.1 pF at ss. The loads run from a bare pin through one etm_inv_1 input
+1.5 ns, is above the rise and fall slews of etm_inv_1 driving 0.1 pF at ss
+(0.94 to 1.19 ns), but below the rise of etm_ha_1 COUT at that load
+(1.58 ns at tt, 2.03 ns at ss), which the library's default_max_transition
+of 1.5 ns flags. The loads run from a bare pin through one etm_inv_1 input
 (2.49 fF at tt) up to about 40 inverter inputs. Both axes are close to
 geometric.
 

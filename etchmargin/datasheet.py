@@ -946,9 +946,13 @@ def figures(cell, sources):
         raise BuildError(f"no {what}", tt.where)
     reference_cap = number_of(reference, "capacitance", what, tt.where)
 
+    # slow corner, whose library bounds delay at its own temperature only
+    slow = next((library.corner for library in libraries if library.corner.process == "ss"), None)
+
     return {
         "spec":        cell_spec,
         "corners":     corners,
+        "slow":        slow,
         "libraries":   [library.where for library in libraries],
         "inputs":      inputs,
         "functions":   functions,

@@ -132,6 +132,27 @@ def test_nominal_point_is_stated():
     assert "input slew of 0.1 ns and a load of 0.008 pF, which is 3.2 inputs of etm_inv_1 at tt" in text
 
 
+COLD = ("The ss library bounds delay at 100 C only. At 1.60 V the kit's devices can be slower when cold, "
+        "and no cold slow corner is characterised.")
+
+
+def test_slow_corner_bound_is_stated_once():
+    text = datasheet.page("etm_inv_1", sources())
+    assert section(text, "## 4. Timing and energy").count(COLD) == 1
+    assert text.count(COLD) == 1
+
+
+def test_no_slow_corner_bound_without_arcs():
+    assert COLD not in datasheet.page("etm_tap_1", sources())
+
+
+def test_no_slow_corner_bound_without_a_slow_corner(monkeypatch):
+    typical = [corner for corner in timing.corners() if corner.process != "ss"]
+    monkeypatch.setattr(datasheet.timing, "corners", lambda path=None: typical)
+    text = datasheet.page("etm_inv_1", sources())
+    assert "bounds delay at" not in text
+
+
 def test_pin_capacitance_at_each_corner():
     text = section(datasheet.page("etm_xor2_1", sources()), "## 2. Pins")
     assert row_of(text, "A") == ["A", "input", "signal", "0.004000", "0.004000"]

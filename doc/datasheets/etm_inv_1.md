@@ -64,6 +64,8 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
+The ss library bounds delay at 100 C only. At 1.60 V the kit's devices can be slower when cold, and no cold slow corner is characterised.
+
 ### 4.1 Beside the kit twins
 
 The arcs are placed beside those of the kit twins of section 3 at the same input slew and load. Each kit figure is interpolated bilinearly in the kit's own Liberty tables, on their own index grids. The slew, load, delays and energies are converted from the library's time_unit, capacitive_load_unit and voltage_unit (energy is in capacitive_load_unit times voltage_unit squared). Every kit Liberty read measures delays and slews at the same thresholds as the etm Liberty. Where the kit gives an arc in more than one timing or internal_power group (one for each sense or side-input state), the greatest value of each table is taken, as the etm tables hold the slowest side state.

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from etchmargin import arcs, noise, specify
+from etchmargin import arcs, noise, specify, wrdata
 from etchmargin.errors import BuildError
 from etchmargin.output import write_text
 from etchmargin.spec import shown
@@ -208,17 +208,7 @@ class Waves:
 
 
 def read_waves(path):
-    where = shown(path)
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise BuildError("waveform file not found", where) from None
-    except OSError as error:
-        raise BuildError(f"cannot read waveforms: {error.strerror}", where) from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise BuildError("empty waveform file", where)
+    where, lines = wrdata.lines_of(path, "waveform")
     header_line, names = lines[0]
     names = [name.lower() for name in names]
     if names[0] != "time" or len(names) < 2:
@@ -227,15 +217,7 @@ def read_waves(path):
         raise BuildError("header names a vector twice", where, header_line)
 
     rows = []
-    for number, words in lines[1:]:
-        if len(words) != len(names):
-            raise BuildError(f"{len(words)} values where the header has {len(names)}", where, number)
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BuildError(f"not a number in '{' '.join(words)}'", where, number) from None
-        if not all(math.isfinite(value) for value in values):
-            raise BuildError("value is not finite", where, number)
+    for number, values in wrdata.numbers(lines[1:], len(names), where):
         if rows and values[0] <= rows[-1][0]:
             raise BuildError(f"time {values[0]:g} s does not follow {rows[-1][0]:g} s", where, number)
         rows.append(values)

@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from etchmargin import arcs, spec as cellspec
+from etchmargin import arcs, spec as cellspec, wrdata
 from etchmargin.errors import BuildError
 from etchmargin.output import write_text
 from etchmargin.spec import shown
@@ -44,17 +44,7 @@ class Curve:
 
 def read_curve(path):
     """A curve file with one header line of vector names and a row of numbers per point."""
-    where = shown(path)
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise BuildError("curve file not found", where) from None
-    except OSError as error:
-        raise BuildError(f"cannot read curve: {error.strerror}", where) from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise BuildError("empty curve file", where)
+    where, lines = wrdata.lines_of(path, "curve")
     header_line, names = lines[0]
     if len(names) < 2:
         raise BuildError("header names no output", where, header_line)
@@ -63,17 +53,7 @@ def read_curve(path):
     if len(set(names)) != len(names):
         raise BuildError("header names a vector twice", where, header_line)
 
-    rows = []
-    for number, words in lines[1:]:
-        if len(words) != len(names):
-            raise BuildError(f"{len(words)} values where the header has {len(names)}", where, number)
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BuildError(f"not a number in '{' '.join(words)}'", where, number) from None
-        if not all(math.isfinite(value) for value in values):
-            raise BuildError("value is not finite", where, number)
-        rows.append(values)
+    rows = [values for _, values in wrdata.numbers(lines[1:], len(names), where)]
     if len(rows) < MIN_POINTS:
         raise BuildError(f"{len(rows)} points, fewer than {MIN_POINTS}", where)
 

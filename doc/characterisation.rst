@@ -188,7 +188,9 @@ etm_fill_1    0 / 0                   1 / 1              4 / 6, 5 / 6
 ============  ======================  =================  ===================
 
 A model load takes 5 to 6 s. The cells without arcs are a load each and
-nothing more, 33 of the 427 job-seconds.
+nothing more, 33 of the 427 job-seconds. The table was measured before the
+carry multiplexer of etm_fa_1 was changed. The present etm_fa_1 takes 592
+edges at tt and 626 at ss (the run of commit 3dff7db in section 7.4).
 
 7.2 What each change did
 ------------------------
@@ -284,32 +286,39 @@ the overrun stands in ``signoff/pending`` as ``etm:ci:characterise_time``.
 7.4 CI on two cores
 -------------------
 
-A fresh clone of commit 9f66f36 with the shared folder beside it was run
-as ``env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run`` on
-this machine, with other work on its other cores. It exited 0 after
-12 min 54 s with SIGNOFF PASS (14 checks passed, goals not applicable).
-The stages, from the times that CI prints, are given below beside the
-fresh-clone run of commit cc1da56, which took 34 min 04 s.
+A fresh clone with the shared folder beside it is run as ``env -i
+HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run``, with other work
+on the machine's other cores. The stages, from the times that CI prints,
+are given below for three such runs. The runs of commits cc1da56 and
+9f66f36 were made on an 8-core AMD EPYC machine, and that of commit 3dff7db
+on an 8-core Intel Xeon at 2.00 GHz, where every ngspice job of the
+characterisation took two to four times as long (etm_fa_1 460 s at tt
+against 124 s, a model load 19 s against 5 to 6 s). Commit 3dff7db adds
+the hold bench to the spec group and its planted fault to the faults
+check. Each run exited 0 with SIGNOFF PASS.
 
-====================================  ===============  ===============
-stage                                 cc1da56          9f66f36
-====================================  ===============  ===============
-install                               1 min 19 s       1 min 06 s
-pytest                                1 min 17 s       1 min 14 s
-                                      (998 passed)     (1,108 passed)
-tech, layout and own checks           1 min 58 s       1 min 30 s
-                                                       (relaxed 1 min 19 s)
-netlist, abstract, mag, synth,        16 s             14 s
+====================================  ============  ============  ============
+stage                                 cc1da56       9f66f36       3dff7db
+====================================  ============  ============  ============
+install                               1 min 19 s    1 min 06 s    1 min 52 s
+pytest                                1 min 17 s    1 min 14 s    2 min 26 s
+                                      (998          (1,108        (1,203
+                                      passed)       passed)       passed)
+tech, layout and own checks           1 min 58 s    1 min 30 s    3 min 05 s
+                                                    (relaxed      (relaxed
+                                                    1 min 19 s)   2 min 48 s)
+netlist, abstract, mag, synth,        16 s          14 s          27 s
 extract
-characterisation, ``--jobs 4``        17 min 26 s      4 min 17 s
-block place and route, beside         2 min 03 s       2 min 16 s
+characterisation, ``--jobs 4``        17 min 26 s   4 min 17 s    7 min 52 s
+block place and route, beside         2 min 03 s    2 min 16 s    3 min 16 s
 characterisation
-signoff run                           11 min 36 s      4 min 22 s
-                                                       (spec 203 s, arcs
-                                                       86 s, faults 58 s,
-                                                       logic 44 s)
-total                                 34 min 04 s      12 min 54 s
-====================================  ===============  ===============
+signoff run                           11 min 36 s   4 min 22 s    12 min 45 s
+                                                    (spec 203 s,  (spec 485 s,
+                                                    arcs 86 s,    faults 278 s,
+                                                    faults 58 s,  arcs 208 s,
+                                                    logic 44 s)   logic 95 s)
+total                                 34 min 04 s   12 min 54 s   28 min 42 s
+====================================  ============  ============  ============
 
 With the three cells not drawn yet, characterisation would take about
 2,190 job-seconds more (section 7.3), about 18 minutes on two cores, and
@@ -317,4 +326,6 @@ the restore proof benches would take about 46 minutes more (Restore proof
 benches, section 3), so the whole CI would come to about 77 minutes
 against the 45 minutes that the specification allows it. Both overruns
 stand in ``signoff/pending`` (``etm:ci:characterise_time`` and
-``etm:ci:restore_time``).
+``etm:ci:restore_time``). These estimates come from the AMD EPYC runs. The
+hold bench adds an overrun of its own with the three cells (Hold bench,
+section 5), which stands as ``etm:ci:hold_time``.

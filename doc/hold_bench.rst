@@ -163,3 +163,13 @@ on two cores the two runs went side by side in 73 s, and the spec group took
 305 s, on a machine shared with other work. A cell with more inputs
 lengthens the run for every copy, as in the restore decks (Restore proof
 benches, section 3).
+
+The three cells not drawn yet are estimated with the time of a run taken in
+proportion to its transistors and its length. Today's run holds about 290
+transistors (nine copies and their drivers) for 25 windows. With
+etm_fa_1w, etm_fa_2 and etm_cmpr42_1 it would hold about 860 for the 161
+windows of the compressor's walk, about 19 times as much, so each corner
+would take about 34 minutes on one core. A deck for each cell would bring
+the compressor alone to about 11 minutes a corner, and splitting its walk
+over copies of the cell would shorten that further. Neither is built, and
+the overrun stands in signoff/pending as etm:ci:hold_time.

@@ -34,9 +34,9 @@ Where A ^ B is 0 the carry multiplexer passes A (A and B are equal there).
 A drives the sources of the first pass pair, so x_p and x_q follow a change
 of A through one pass device, and the multiplexer's select moves together
 with its data. A change of B moves only the select, between two data inputs
-that are equal. COUT therefore holds its level on every transition whose
-function holds it, which the hold bench of section 4 checks after
-extraction.
+that are equal. COUT therefore stays on its own side of VDD/2 on every
+transition whose function holds it, which the hold bench of section 4
+checks after extraction.
 
 Two choices come from a pre-layout study of a CPL full adder on the same
 models. The second level is gated by the full-swing CIN rails with the

@@ -1,17 +1,28 @@
 # ----------------------------------------------------------------------------
-# decks.py: cells, walks and sources of generated bench decks
+# decks.py: cells, walks, sources and statements of bench decks
 # ----------------------------------------------------------------------------
 
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from etchmargin import arcs, spec as cellspec
 from etchmargin.errors import BuildError
+from etchmargin.spec import shown
 
 PREFIX      = re.compile(r"[a-z][a-z0-9]*\Z")
 PIN         = re.compile(r"[A-Za-z][A-Za-z0-9]*\Z")
 STATES_LINE = 12
 FLIPS_LINE  = 2
+
+# CPL cells of the restore and hold benches. Every node, source and figure of
+# a cell starts with its prefix, and the figure names of
+# signoff/etchmargin.toml follow from it.
+CPL_CELLS = (
+    ("xor2", "etm_xor2_1"),
+    ("ha",   "etm_ha_1"),
+    ("fa",   "etm_fa_1"),
+)
 
 
 def banner(name, about):
@@ -141,3 +152,41 @@ def pwl(node, cell_walk, index, count):
         raise BuildError(f"input {node} never flips in its walk")
     lines[-1] += ")"
     return [head] + lines
+
+
+# ---- reading ---------------------------------------------------------------
+
+def statements(path):
+    """(line, words, inside the control block) of every statement after the title line."""
+    where = shown(path)
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise BuildError("deck not found", where) from None
+    except OSError as error:
+        raise BuildError(f"cannot read deck: {error.strerror}", where) from None
+
+    # Lines of a subcircuit body are left out, because their nodes are local.
+    found, control, body, kept = [], False, False, False
+    for number, line in enumerate(text.splitlines()[1:], start=2):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if kept:
+                found[-1][1].extend(stripped[1:].split())
+            continue
+        if not stripped or stripped.startswith("*"):
+            continue
+        kept = False
+        first = stripped.split()[0].lower()
+        if first == ".control":
+            control = True
+        elif first == ".endc":
+            control = False
+        elif first == ".subckt":
+            body = True
+        elif first == ".ends":
+            body = False
+        elif not body:
+            found.append((number, stripped.split(), control))
+            kept = True
+    return found

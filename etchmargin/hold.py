@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from etchmargin import arcs, noise, specify, wrdata
+from etchmargin import arcs, decks, noise, specify, wrdata
 from etchmargin.errors import BuildError
 from etchmargin.output import write_text
 from etchmargin.spec import shown
@@ -73,42 +73,6 @@ def spice_number(word, where=None, line=None):
     return float(match.group(1)) * (SCALE[scale.lower()] if scale else 1.0)
 
 
-def statements(path):
-    """(line, words, inside the control block) of every statement after the title line."""
-    where = shown(path)
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise BuildError("deck not found", where) from None
-    except OSError as error:
-        raise BuildError(f"cannot read deck: {error.strerror}", where) from None
-
-    # Lines of a subcircuit body are left out, because their nodes are local.
-    found, control, body, kept = [], False, False, False
-    for number, line in enumerate(text.splitlines()[1:], start=2):
-        stripped = line.strip()
-        if stripped.startswith("+"):
-            if kept:
-                found[-1][1].extend(stripped[1:].split())
-            continue
-        if not stripped or stripped.startswith("*"):
-            continue
-        kept = False
-        first = stripped.split()[0].lower()
-        if first == ".control":
-            control = True
-        elif first == ".endc":
-            control = False
-        elif first == ".subckt":
-            body = True
-        elif first == ".ends":
-            body = False
-        elif not body:
-            found.append((number, stripped.split(), control))
-            kept = True
-    return found
-
-
 def deck_window(found, where):
     values = []
     for number, words, control in found:
@@ -151,9 +115,9 @@ def output_load(node, copy_name, found, where):
 def read_deck(path):
     """(window in s, every Copy that the control block writes waveforms of)."""
     where = shown(path)
-    found = statements(path)
+    found = decks.statements(path)
     window = deck_window(found, where)
-    instances = {instance.prefix: instance for instance in noise.deck_instances(path)}
+    instances = {instance.prefix: instance for instance in noise.instances(found, where)}
 
     copies, cells = [], {}
     for number, words, control in found:

@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from etchmargin import arcs, spec as cellspec, wrdata
+from etchmargin import arcs, decks, spec as cellspec, wrdata
 from etchmargin.errors import BuildError
 from etchmargin.output import write_text
 from etchmargin.spec import shown
@@ -169,33 +169,16 @@ class Instance:
 
 def deck_instances(path):
     """Every library cell that the deck instantiates, outside its control block."""
-    where = shown(path)
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise BuildError("deck not found", where) from None
+    return instances(decks.statements(path), shown(path))
 
-    # line 1 is the title
-    statements = []
-    for number, line in enumerate(text.splitlines()[1:], start=2):
-        stripped = line.strip()
-        if stripped.startswith("+") and statements:
-            statements[-1][1].extend(stripped[1:].split())
-        elif stripped and not stripped.startswith("*"):
-            statements.append((number, stripped.split()))
 
-    found, control = [], False
-    for number, words in statements:
-        first = words[0].lower()
-        if first == ".control":
-            control = True
-        elif first == ".endc":
-            control = False
-        elif not control and first.startswith("x"):
-            found.append(_instance(words, where, number))
-    if not found:
+def instances(found, where):
+    """The library cells of deck statements (line, words, inside the control block)."""
+    cells = [_instance(words, where, number) for number, words, control in found
+             if not control and words[0].lower().startswith("x")]
+    if not cells:
         raise BuildError("the deck instantiates no cell", where)
-    return found
+    return cells
 
 
 def _instance(words, where, number):

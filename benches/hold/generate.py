@@ -16,13 +16,7 @@ DECK   = "hold.sp"
 USAGE  = ("usage: python benches/hold/generate.py [--check]\n"
           "       python benches/hold/generate.py --out FOLDER")
 
-# The prefixes are those of the restore decks, so the figure names of
-# signoff/etchmargin.toml follow from them in the same way.
-CELLS = (
-    ("xor2", "etm_xor2_1"),
-    ("ha",   "etm_ha_1"),
-    ("fa",   "etm_fa_1"),
-)
+CELLS = decks.CPL_CELLS
 
 # load on each output of a copy, in fF
 LOADS  = (0.5, 2, 8)

@@ -14,13 +14,7 @@ FOLDER = ROOT / "benches" / "restore"
 USAGE  = ("usage: python benches/restore/generate.py [--check]\n"
           "       python benches/restore/generate.py --out FOLDER [--cell PREFIX ...]")
 
-# Every node, source and figure of a cell starts with its prefix, and the
-# figure names of signoff/etchmargin.toml follow from it.
-CELLS = (
-    ("xor2", "etm_xor2_1"),
-    ("ha",   "etm_ha_1"),
-    ("fa",   "etm_fa_1"),
-)
+CELLS = shared.CPL_CELLS
 
 NOTE = """\
 * Written by benches/restore/generate.py from the cell specs. Edit the

@@ -74,7 +74,9 @@ default solver to six digits at tt. The curves of the DC deck agree with
 those of the shared-input deck on the default solver to 0.1 mV at tt,
 except at one point of three curves of etm_fa_1, where the latch flipped
 one 5 mV step apart. Such a step moved NM_L of etm_fa_1 at ss from 0.5297
-to 0.5328.
+to 0.5328. These runs, and the times of section 3, were made on etm_fa_1
+before its carry multiplexer was fed from A. Its NM_L at ss is now 0.452
+(etm_fa_1 cell document, section 4).
 
 1.3 Cells
 ---------

@@ -101,6 +101,15 @@ matters because the order of the states changes with the slew. At
 1.5 ns, CIN to SUM of etm_fa_1 is 10% slower in a state that is not the
 slowest at 0.1 ns.
 
+The side-state bench of sign-off (``sidestates``) runs every side state of
+A, B and CIN to SUM of etm_fa_1 at every grid point, by these measures on
+the netlist and models that signoff gives, and holds each cell_rise,
+cell_fall, rise_transition and fall_transition entry of the committed
+Liberty within 5% or 2 ps of the largest over the states. Its figure is the
+largest distance over that allowance, one for each arc and table, and
+``sidestates.csv`` in the run folder lists every entry with each state's
+value. It is ``python -m etchmargin.sidestates``.
+
 4 Jobs
 ======
 

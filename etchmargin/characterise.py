@@ -65,19 +65,30 @@ def _site(cell, corner):
 
 # ---- netlist ---------------------------------------------------------------
 
-def ports(cell, spec, path, site):
-    """Port names of the extracted subcircuit, in order."""
+def ports(cell, spec, path, site, first=True):
+    """Port names of the extracted subcircuit, in order.
+
+    The cell's own netlist holds it first. A netlist of several cells, as
+    signoff gives a bench, is searched for it with first=False.
+    """
     if not path.is_file():
         raise BuildError(f"{site}: no extracted netlist {cellspec.shown(path)}; run signoff extract")
+    found = None
     for line in path.read_text(errors="replace").splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
+            if found is None:
+                found = words[1]
             if words[1] != cell:
-                raise BuildError(f"{site}: {cellspec.shown(path)} holds subcircuit {words[1]}")
+                if first:
+                    raise BuildError(f"{site}: {cellspec.shown(path)} holds subcircuit {words[1]}")
+                continue
             unknown = [pin for pin in words[2:] if spec.pin(pin) is None]
             if unknown:
                 raise BuildError(f"{site}: extracted port {unknown[0]} is no pin of the spec")
             return words[2:]
+    if found is not None:
+        raise BuildError(f"{site}: {cellspec.shown(path)} holds no subcircuit {cell}")
     raise BuildError(f"{site}: no .subckt line in {cellspec.shown(path)}")
 
 
@@ -180,11 +191,13 @@ def known_of(figured):
 
 # ---- deck --------------------------------------------------------------------
 
-def cell_deck(cell, spec, arcs, corner, netlist, pins, points, leakage=(), known=None):
+def cell_deck(cell, spec, arcs, corner, netlist, pins, points, leakage=(), known=None, head=None):
     """One deck that runs every point, each in its own transient, then every leakage state.
 
     Every input is a piecewise-linear source and every output carries a
     capacitor, which are altered between the runs, so the models load once.
+    head, where given, takes the place of header(): the lines that load the
+    models and the netlist and hold VPWR and VGND.
     """
     vdd = corner.vdd
     half = vdd / 2
@@ -195,7 +208,7 @@ def cell_deck(cell, spec, arcs, corner, netlist, pins, points, leakage=(), known
 
     # The resistor networks of an RC extraction stall the step at an input
     # edge with the default current tolerance of 1 pA, so arcs run at 1 nA.
-    lines = header(f"{cell} at {corner.name}", corner, netlist)
+    lines = list(head) if head is not None else header(f"{cell} at {corner.name}", corner, netlist)
     lines.append(f".option method=gear trtol=1 abstol=1e-9 chgtol={CHARGE_TOLERANCE:g} klu")
     lines += [f"v{net(name)} {net(name)} 0 pwl(0 0 1 0)" for name in inputs]
     lines += [f"cload_{net(name)} {net(name)} 0 1e-18" for name in outputs]

@@ -257,15 +257,31 @@ class Library:
             self._tables[key] = self._read_tables(cell, pin)
         return self._tables[key]
 
-    def _read_tables(self, cell, pin):
+    def timings(self, cell, pin):
+        """The timing groups of the one pin of that name of the one cell of that name."""
         cells = [group for group in self.group.get_groups("cell") if _name(group) == cell]
         if len(cells) != 1:
             raise BuildError(f"{len(cells)} cells named {cell}, not one", self.where)
         pins = [group for group in cells[0].get_groups("pin") if _name(group) == pin]
         if len(pins) != 1:
             raise BuildError(f"{cell} has {len(pins)} pins named {pin}, not one", self.where)
+        return pins[0].get_groups("timing")
+
+    def arc_table(self, cell, pin, related, kind):
+        """The kind table (cell_rise, rise_transition, ...) of the one arc from related into pin."""
+        found = [timing for timing in self.timings(cell, pin) if _text(timing, "related_pin") == related]
+        if len(found) != 1:
+            raise BuildError(f"{cell} has {len(found)} arcs {related} to {pin}, not one", self.where)
+        if _text(found[0], "when"):
+            raise BuildError(f"{cell} arc {related} to {pin} has a when, which the bench does not read", self.where)
+        count = len(found[0].get_groups(kind))
+        if count != 1:
+            raise BuildError(f"{cell} arc {related} to {pin} has {count} {kind} tables, not one", self.where)
+        return specify.table(found[0], kind, self.where)
+
+    def _read_tables(self, cell, pin):
         found = []
-        for timing in pins[0].get_groups("timing"):
+        for timing in self.timings(cell, pin):
             related = _text(timing, "related_pin") or "?"
             when = _text(timing, "when")
             arc = f"{related} to {pin}" + (f" when {when}" if when else "")

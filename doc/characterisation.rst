@@ -91,15 +91,19 @@ tail of that charge out of the leakage, so the energy does not depend on
 how long the window is.
 
 An arc with one or two side states runs its full grid in each. An arc with
-more states is screened first. Every state runs at every slew on the
-smallest load, where the states differ most, and each slew row of the grid
-then runs, for each output edge, the state of the longest delay and the
-state of the longest output slew at that row's screen point (one state
-where they agree). The screen points stand as the grid's first column.
-Each table entry is the largest over the states run at its point. The row
-matters because the order of the states changes with the slew. At
-1.5 ns, CIN to SUM of etm_fa_1 is 10% slower in a state that is not the
-slowest at 0.1 ns.
+more states is screened first. Every state runs at four screen points: on
+the smallest load at the first, middle and last slews (0.01, 0.1 and
+1.5 ns), and at the middle slew on the middle load (0.1 ns, 0.008 pF).
+Each slew row of the grid then runs, for each output edge, the state of the
+longest delay and the state of the longest output slew at the row's own
+screen point on the smallest load, or at those of the two screened slews
+either side of it, and at the middle point, each state once. Each table
+entry is the largest over the states that its row runs. The order of the
+states changes with the slew (at 1.5 ns, CIN to SUM of etm_fa_1 is 10%
+slower in a state that is not the slowest at 0.1 ns) and with the load. On
+0.5 fF the four states of B to SUM rise_transition lie within 3% of each
+other, and from 8 fF up the state in which COUT falls together with SUM is
+the slowest, by up to 10% at ss.
 
 The side-state bench of sign-off (``sidestates``) runs every side state of
 A, B and CIN to SUM of etm_fa_1 at every grid point, by these measures on

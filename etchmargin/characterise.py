@@ -25,10 +25,15 @@ LIBRARIES = ROOT / "build" / "lib"
 GRID = timing.Grid(slews=(0.01, 0.03, 0.1, 0.4, 1.5), loads=(0.0005, 0.002, 0.008, 0.03, 0.1))
 EDGES  = ("rise", "fall")
 
-# Side states are screened on the smallest load, where they differ most,
-# and the pin capacitance is read there at the middle slew.
-SCREEN_LOAD = 0
-PIN_POINT   = (2, SCREEN_LOAD)
+# Side states are screened on the smallest load at the first, middle and
+# last slews, because their order changes with the slew, and at the middle
+# slew on the middle load, because it changes with the load as well. The pin
+# capacitance is read at the middle slew on the smallest load.
+SCREEN_LOAD   = 0
+SCREEN_SLEWS  = (0, 2, 4)
+MIDDLE_POINT  = (2, 2)
+SCREEN_POINTS = tuple((slew, SCREEN_LOAD) for slew in SCREEN_SLEWS) + (MIDDLE_POINT,)
+PIN_POINT     = (2, SCREEN_LOAD)
 
 # Every run ends in this many seconds or fails; the longest deck, the grid
 # of the full adder, takes about two minutes on a core of its own.
@@ -415,18 +420,32 @@ def final_state(spec, arc, point):
 # ---- one cell ----------------------------------------------------------------
 
 def screen_points(arcs):
-    """Every side state of each screened arc, at every slew and the screen load."""
-    return [Point(number, state, edge, slew, SCREEN_LOAD)
+    """Every side state of each screened arc at every screen point."""
+    return [Point(number, state, edge, slew, load)
             for number, arc in enumerate(arcs) if len(arc.states) > SCREENED_ABOVE
-            for edge in EDGES for state in range(len(arc.states)) for slew in range(len(GRID.slews))]
+            for edge in EDGES for state in range(len(arc.states)) for slew, load in SCREEN_POINTS]
+
+
+def row_points(slew):
+    """The screen points that choose the states of a slew row.
+
+    A row on a screened slew takes its own point on the smallest load, and
+    a row between two screened slews takes both of theirs. Every row takes
+    the middle point.
+    """
+    if slew in SCREEN_SLEWS:
+        near = [slew]
+    else:
+        near = [max(item for item in SCREEN_SLEWS if item < slew), min(item for item in SCREEN_SLEWS if item > slew)]
+    return [(item, SCREEN_LOAD) for item in near] + [MIDDLE_POINT]
 
 
 def choose(arcs, screened):
     """{(arc, edge, slew): states} whose grid row is run.
 
     Every state of an arc that is not screened. Otherwise the state of the
-    longest delay and the state of the longest output slew at the screen
-    point of each row, one state where they agree.
+    longest delay and the state of the longest output slew at each screen
+    point of the row, once each.
     """
     chosen = {}
     for number, arc in enumerate(arcs):
@@ -435,10 +454,16 @@ def choose(arcs, screened):
                 if len(arc.states) <= SCREENED_ABOVE:
                     chosen[(number, edge, slew)] = tuple(range(len(arc.states)))
                     continue
-                row = [(point.state, value) for point, value in screened.items()
-                       if (point.arc, point.edge, point.slew) == (number, edge, slew)]
-                picked = {cellarcs.pick_slowest([(state, value[key]) for state, value in row], 1)[0]
-                          for key in ("delay", "slew")}
+                picked = set()
+                for at in row_points(slew):
+                    found = [(point.state, value) for point, value in screened.items()
+                             if (point.arc, point.edge, point.slew, point.load) == (number, edge, *at)]
+                    if len(found) != len(arc.states):
+                        raise BuildError(f"{arc.related} to {arc.pin} {edge}: {len(found)} of "
+                                         f"{len(arc.states)} side states screened at slew "
+                                         f"{GRID.slews[at[0]]:g} ns, load {GRID.loads[at[1]]:g} pF")
+                    picked |= {cellarcs.pick_slowest([(state, value[key]) for state, value in found], 1)[0]
+                               for key in ("delay", "slew")}
                 chosen[(number, edge, slew)] = tuple(sorted(picked))
     return chosen
 
@@ -479,7 +504,7 @@ def characterise_cell(cell, spec, corner, netlist, pins, folder):
     states = cellarcs.states_of(spec)
     transients = loads = 0
 
-    # side states screened on the smallest load
+    # side states screened
     screen = screen_points(arcs)
     screened, currents = {}, None
     if screen:

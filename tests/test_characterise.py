@@ -244,10 +244,26 @@ def test_final_state_counts_inputs_in_spec_order():
 
 # ---- side states -----------------------------------------------------------
 
-def screen_of(arc_number, values):
-    """Screen results of one arc and edge at every slew: values[state] = (delay, slew)."""
-    return {characterise.Point(arc_number, state, "rise", slew, characterise.SCREEN_LOAD): {"delay": delay, "slew": edge}
-            for state, (delay, edge) in enumerate(values) for slew in range(5)}
+def screen_of(arc_number, values, points=characterise.SCREEN_POINTS):
+    """Screen results of one arc and edge at the screen points: values[state] = (delay, slew)."""
+    return {characterise.Point(arc_number, state, "rise", slew, load): {"delay": delay, "slew": edge}
+            for state, (delay, edge) in enumerate(values) for slew, load in points}
+
+
+def full_screen(number, screened):
+    """The screen of every arc of the adder, with every state alike where screened gives nothing."""
+    for index, arc in enumerate(ADDER_ARCS):
+        for edge in characterise.EDGES:
+            for slew, load in characterise.SCREEN_POINTS:
+                for state in range(len(arc.states)):
+                    value = {"delay": 1e-11 * (state + 1), "slew": 1e-11 * (state + 1)} if index == number else {
+                        "delay": 1e-11, "slew": 1e-11}
+                    screened.setdefault(characterise.Point(index, state, edge, slew, load), value)
+    return screened
+
+
+def sum_arc(related="A"):
+    return next(index for index, item in enumerate(ADDER_ARCS) if (item.related, item.pin) == (related, "SUM"))
 
 
 @pytest.mark.parametrize("values, picked", [
@@ -257,23 +273,54 @@ def screen_of(arc_number, values):
     ([(4e-11, 5e-11), (3e-11, 3e-11), (1e-11, 1e-11), (2e-11, 2e-11)], (0,)),
 ])
 def test_rows_take_the_slowest_delay_and_the_slowest_edge(values, picked):
-    number = next(index for index, item in enumerate(ADDER_ARCS) if (item.related, item.pin) == ("A", "SUM"))
-    screened = screen_of(number, values)
-    for other in characterise.EDGES:
-        for slew in range(5):
-            for state in range(4):
-                screened.setdefault(characterise.Point(number, state, other, slew, characterise.SCREEN_LOAD),
-                                    {"delay": 1e-11 * (state + 1), "slew": 1e-11 * (state + 1)})
-    for index, arc in enumerate(ADDER_ARCS):
-        if index != number:
-            for edge in characterise.EDGES:
-                for slew in range(5):
-                    for state in range(len(arc.states)):
-                        screened[characterise.Point(index, state, edge, slew, characterise.SCREEN_LOAD)] = {
-                            "delay": 1e-11, "slew": 1e-11}
-    chosen = characterise.choose(ADDER_ARCS, screened)
+    number = sum_arc()
+    chosen = characterise.choose(ADDER_ARCS, full_screen(number, screen_of(number, values)))
     assert all(chosen[(number, "rise", slew)] == picked for slew in range(5))
     assert all(chosen[(number, "fall", slew)] == (3,) for slew in range(5))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_state_slowest_at_the_middle_point_alone_runs_on_every_row(order):
+    number = sum_arc("B")
+    slow, fast = (4e-11, 2e-11) if order == (0, 1) else (2e-11, 4e-11)
+    corner = [(1e-11, 1e-11), (2e-11, 2e-11), (3e-11, 3e-11), (fast, fast)]
+    middle = [(1e-11, 1e-11), (slow, slow), (3e-11, 3e-11), (2.5e-11, 2.5e-11)]
+    screened = screen_of(number, corner, [point for point in characterise.SCREEN_POINTS
+                                          if point != characterise.MIDDLE_POINT])
+    screened.update(screen_of(number, middle, [characterise.MIDDLE_POINT]))
+    chosen = characterise.choose(ADDER_ARCS, full_screen(number, screened))
+    first = 3 if fast > 3e-11 else 2
+    second = 1 if slow > 3e-11 else 2
+    assert all(chosen[(number, "rise", slew)] == tuple(sorted({first, second})) for slew in range(5))
+
+
+def test_rows_between_screened_slews_take_both_neighbours():
+    number = sum_arc("CIN")
+    screened = {}
+    for slew, load in characterise.SCREEN_POINTS:
+        slowest = {0: 0, 2: 1, 4: 2}[slew] if load == characterise.SCREEN_LOAD else 1
+        for state in range(4):
+            value = 3e-11 if state == slowest else 1e-11 * (state + 1) / 4
+            screened[characterise.Point(number, state, "rise", slew, load)] = {"delay": value, "slew": value}
+    chosen = characterise.choose(ADDER_ARCS, full_screen(number, screened))
+    rows = [chosen[(number, "rise", slew)] for slew in range(5)]
+    assert rows == [(0, 1), (0, 1), (1,), (1, 2), (1, 2)]
+
+
+def test_a_state_missing_at_a_screen_point_fails_the_choice():
+    number = sum_arc()
+    screened = full_screen(number, {})
+    del screened[characterise.Point(number, 2, "fall", *characterise.MIDDLE_POINT)]
+    with pytest.raises(BuildError, match="fall: 3 of 4 side states screened at slew 0.1 ns, load 0.008 pF"):
+        characterise.choose(ADDER_ARCS, screened)
+
+
+def test_screen_points_are_every_state_at_each_screen_point():
+    points = characterise.screen_points(ADDER_ARCS)
+    screened_arcs = [arc for arc in ADDER_ARCS if len(arc.states) > characterise.SCREENED_ABOVE]
+    assert len(points) == len(set(points)) == sum(2 * len(arc.states) * 4 for arc in screened_arcs)
+    assert {(point.slew, point.load) for point in points} == {(0, 0), (2, 0), (4, 0), (2, 2)}
+    assert characterise.PIN_POINT in characterise.SCREEN_POINTS
 
 
 def test_an_arc_of_one_state_is_not_screened():
@@ -283,10 +330,10 @@ def test_an_arc_of_one_state_is_not_screened():
 
 
 def test_a_failed_screen_measure_fails_the_choice():
-    number = next(index for index, item in enumerate(ADDER_ARCS) if (item.related, item.pin) == ("A", "SUM"))
+    number = sum_arc()
     screened = screen_of(number, [(1e-11, 1e-11), (float("nan"), 1e-11), (1e-11, 1e-11), (1e-11, 1e-11)])
     with pytest.raises(BuildError, match="measure is nan"):
-        characterise.choose(ADDER_ARCS, screened)
+        characterise.choose(ADDER_ARCS, full_screen(number, screened))
 
 
 def fake_run(delays, decks):
@@ -312,7 +359,8 @@ def fake_run(delays, decks):
 
 
 def test_grid_rows_run_only_the_chosen_states(monkeypatch, tmp_path):
-    # State 2 is slowest on the first three rows and state 0 on the last two.
+    # State 2 is slowest on the first three rows and at the middle point,
+    # state 0 on the last two rows.
     def delays(related, pin, state, slew, load):
         order = {2: 3, 0: 2, 1: 1, 3: 0} if slew < 3 else {0: 3, 2: 2, 1: 1, 3: 0}
         return 1e-11 * (1 + order.get(state, 0)) * (1 + slew + load)
@@ -327,8 +375,9 @@ def test_grid_rows_run_only_the_chosen_states(monkeypatch, tmp_path):
     assert transients == len(decks["screen"]) + len(decks["grid"])
     sum_a = [entry for entry in decks["grid"] if entry[:2] == ("A", "SUM")]
     assert {entry[2] for entry in sum_a if entry[4] < 3} == {2}
-    assert {entry[2] for entry in sum_a if entry[4] >= 3} == {0}
-    assert all(entry[5] != characterise.SCREEN_LOAD for entry in sum_a)
+    assert {entry[2] for entry in sum_a if entry[4] >= 3} == {0, 2}
+    assert all(tuple(entry[4:]) not in characterise.SCREEN_POINTS for entry in sum_a)
+    assert {tuple(entry[4:]) for entry in decks["screen"]} == set(characterise.SCREEN_POINTS)
     table = next(arc for arc in result.arcs if (arc.related, arc.pin) == ("A", "SUM")).cell_rise
     assert table.at(0, 0) == pytest.approx(4e-11 / timing.TIME_UNIT)
     assert table.at(4, 4) == pytest.approx(4e-11 * 9 / timing.TIME_UNIT)

@@ -197,7 +197,7 @@ hold-deck: venv
 
 # Pages read the committed views, build/gds/ and the spec/values.csv of the
 # last signoff run, so run make signoff first. Without that file each page
-# says that the restore proof figures are not available.
+# says that the figures of its sign-off rows are not available.
 datasheets: venv layout
 	@$(STAMP) datasheet start
 	$(PYTHON) -m etchmargin.datasheet

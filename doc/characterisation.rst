@@ -112,7 +112,12 @@ cell_fall, rise_transition and fall_transition entry of the committed
 Liberty within 5% or 2 ps of the largest over the states. Its figure is the
 largest distance over that allowance, one for each arc and table, and
 ``sidestates.csv`` in the run folder lists every entry with each state's
-value. It is ``python -m etchmargin.sidestates``.
+value. It is ``python -m etchmargin.sidestates``. At the 24 points where
+sign-off's arcs check simulated the SUM tables of etm_fa_1 again (``signoff
+run signoff/etchmargin.toml`` on commit 851c89e), the largest over the
+states from the bench (``signoff sim signoff/etchmargin.toml sidestates``)
+lay within 1.1% of the largest that the arcs check gave over the same
+states, and its smallest within 1.1% of the arcs check's smallest.
 
 4 Jobs
 ======
@@ -202,8 +207,11 @@ etm_fill_1    0 / 0                   1 / 1              4 / 6, 5 / 6
 
 A model load takes 5 to 6 s. The cells without arcs are a load each and
 nothing more, 33 of the 427 job-seconds. The table was measured before the
-carry multiplexer of etm_fa_1 was changed. The present etm_fa_1 takes 592
-edges at tt and 626 at ss (the run of commit 3dff7db in section 7.4).
+carry multiplexer of etm_fa_1 was fed from A and before the screen took its
+four points (section 3). The same command on cores 4 and 5 on commit
+851c89e, with other runs on the machine's other cores, took 4 min 4 s and
+485 job-seconds, of which etm_fa_1 took 642 edges in 156 s at tt and 656
+in 155 s at ss.
 
 7.2 What each change did
 ------------------------
@@ -267,34 +275,34 @@ the new libraries.
 
 The cells not drawn yet are estimated from the transients that their
 functions give under this method and from the measured cost of a transient
-of etm_fa_1, 0.20 s after its two loads. The count for etm_fa_1 from its
-function is 564 a corner against the 561 measured at tt, taking 1.2 states
-a screened row as measured. etm_fa_1w and etm_fa_2 have the function of
-etm_fa_1 and about its device count, so they are taken at its measured
-cost. etm_cmpr42_1 has 13 arcs of 8 or 16 side states, so its screen alone
-is 1,440 transients a corner and its grid about 620. At about 70 devices it
+of etm_fa_1, 0.22 s after its loads in the run of commit 851c89e
+(section 7.1). etm_fa_1w and etm_fa_2 have the function of etm_fa_1 and
+about its device count, so they are taken at its measured cost.
+etm_cmpr42_1 has 13 arcs of 8 or 16 side states, so its screen alone is
+1,152 transients a corner, and its grid about 1,090 at the 2.0 states a
+grid point that the screened arcs of etm_fa_1 ran. At about 70 devices it
 is taken at twice the cost of a transient of etm_fa_1.
 
 ============  ====  ===============  =====  =========================
 cell          arcs  transients       loads  seconds a corner
                     a corner
 ============  ====  ===============  =====  =========================
-nine cells                                  427 job-seconds, both
+nine cells                                  485 job-seconds, both
                                             corners (measured)
-etm_fa_1w     6     about 570        2      127
-etm_fa_2      6     about 570        2      127
-etm_cmpr42_1  13    about 2,060      2      840
+etm_fa_1w     6     about 650        2      155
+etm_fa_2      6     about 650        2      155
+etm_cmpr42_1  13    about 2,240      2      1,000
 ============  ====  ===============  =====  =========================
 
-The sum is about 2,620 job-seconds, 44 core-minutes, against the 32 that
-the specification allows twelve cells, and etm_cmpr42_1 alone takes about 28
+The sum is about 3,100 job-seconds, 52 core-minutes, against the 32 that
+the specification allows twelve cells, and etm_cmpr42_1 alone takes about 33
 against its line of 12. The screen of the compressor is the largest part.
 The next method is a screen in two steps for arcs of more than four side
-states: every state at the middle slew first, and then only the states
-within reach of the slowest at every other slew, which counts to about
-1,150 transients a corner for etm_cmpr42_1. The compact CPL layouts are
-expected to lower the cost of a transient as well. Until both are shown,
-the overrun stands in ``signoff/pending`` as ``etm:ci:characterise_time``.
+states, with every state at one screen point first and only the states
+within reach of the slowest at the other three. The compact CPL layouts
+are expected to lower the cost of a transient as well. Until both are
+shown, the overrun stands in ``signoff/pending`` as
+``etm:ci:characterise_time``.
 
 7.4 CI on two cores
 -------------------

@@ -150,12 +150,11 @@ Where the two runs differ, both figures are given.
      - A 5 by 5 grid, side states screened at the centre point, full grids
        for the two slowest states, and jobs split by arc (section 7).
      - The characteriser runs the 5 by 5 grid with side states screened
-       on every slew row, at most two processes a cell and corner. The
-       nine drawn cells take 7.1 core-minutes at tt and ss and 4 min 17 s
-       in a two-core CI run; the estimate for all 12 cells is
-       44 core-minutes against the specification's 32 (Characterisation
-       of the etm\_ cells, section 7), so the budget is not met
-       (etm:ci:characterise_time, and row R13).
+       at four points of it, at most two processes a cell and corner. The
+       nine drawn cells take 8.1 core-minutes at tt and ss; the estimate
+       for all 12 cells is 52 core-minutes against the specification's 32
+       (Characterisation of the etm\_ cells, section 7), so the budget is
+       not met (etm:ci:characterise_time, and row R13).
    * - R8
      - The restore proof with 30 mismatch samples for each CPL cell and
        each row meant 192 runs with a model load each (16 core-minutes of
@@ -355,10 +354,10 @@ case, and the library architecture was fixed. No requirement was eased.
      - Blocks CI
      - About a sixth of the first cost per cell, 32 core-minutes for twelve
        cells with etm_cmpr42_1 on a line of its own of 12 (section 13).
-     - The nine cells take 7.1 core-minutes against 21.6 before, measured
-       on two cores; the estimate for twelve is 44 core-minutes, so the
-       line is not met yet (Characterisation of the etm\_ cells, section 7;
-       etm:ci:characterise_time).
+     - The nine cells take 8.1 core-minutes, measured on two cores,
+       against 21.6 with the first method; the estimate for twelve is
+       52 core-minutes, so the line is not met yet (Characterisation of the
+       etm\_ cells, section 7; etm:ci:characterise_time).
    * - R14
      - signoff runs each mismatch sample as a run of its own with a model
        load of 4.5 to 6 s, so six CPL cells in decks of their own would make

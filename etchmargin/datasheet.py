@@ -780,7 +780,7 @@ def kit_comparison(twins, libraries, arcs):
     return {"files": files, "figures": figures, "notes": notes}
 
 
-# ---- restore proof ---------------------------------------------------------
+# ---- sign-off rows ---------------------------------------------------------
 
 def configuration(path):
     """Every [[spec]] entry of a signoff configuration and its includes, by name."""

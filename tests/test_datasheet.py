@@ -626,18 +626,18 @@ def test_missing_lef_fails(tmp_path):
         datasheet.page("etm_inv_1", sources(lef=tmp_path))
 
 
-# ---- restore proof ---------------------------------------------------------
+# ---- sign-off rows ---------------------------------------------------------
 
 def test_missing_values_gives_plain_statement(tmp_path):
-    text = section(datasheet.page("etm_xor2_1", sources(values=tmp_path / "values.csv")), "## 6. Restore proof")
-    assert "The restore proof figures are not available." in text
+    text = section(datasheet.page("etm_xor2_1", sources(values=tmp_path / "values.csv")), "## 6. Sign-off rows")
+    assert "The figures of its sign-off rows are not available." in text
     assert "|" not in text
 
 
 # Samples at tt put the least in the middle and the greatest last, those at
 # ss the greatest first and the least last.
 def test_restore_rows_of_the_cell():
-    text = section(datasheet.page("etm_xor2_1", sources()), "## 6. Restore proof")
+    text = section(datasheet.page("etm_xor2_1", sources()), "## 6. Sign-off rows")
     assert table_rows(text) == [
         ["xor2_settle", "at most 0.5 ns", "tt", "1", "0.21", "0.21", "ns", "layout"],
         ["xor2_settle", "at most 0.5 ns", "ss", "1", "0.34", "0.34", "ns", "layout"],
@@ -650,7 +650,7 @@ def test_restore_rows_of_the_cell():
 
 
 def test_values_without_a_row_of_the_cell():
-    text = section(datasheet.page("etm_inv_1", sources()), "## 6. Restore proof")
+    text = section(datasheet.page("etm_inv_1", sources()), "## 6. Sign-off rows")
     assert "holds no row about etm_inv_1" in text
 
 

@@ -150,6 +150,13 @@ held COUT peak (share of VDD)       printed       0.190           0.024         
 The held COUT peak is that of A falling with B = CIN = 1 at 0.5 fF. SUM
 switches on every single-input transition, so it is never held.
 
+The side-state rows of the same run hold every cell_rise, cell_fall,
+rise_transition and fall_transition entry of A, B and CIN to SUM within
+5% or 2 ps of its slowest side state at every grid point. The largest
+distance over that allowance is 0.16 at tt (B to SUM fall_transition) and
+0.19 at ss (CIN to SUM fall_transition), as described in Characterisation
+of the etm\_ cells, section 3.
+
 5 Planted faults
 ================
 

@@ -39,7 +39,7 @@ gdsfactory is pinned to 9.45.0, the newest release that installs on Python 3.11.
 
 | path | contents |
 |------|----------|
-| `etchmargin/` | the Python package: tech stage, rule table, PCells, spec reader, netlist, LEF, arcs, characteriser, Liberty, Verilog and Magic stages, pin-access judge |
+| `etchmargin/` | the Python package: tech stage, rule table, PCells, spec reader, netlist, LEF, arcs, characteriser, Liberty, Verilog and Magic stages, pin-access judge, and the scripts of signoff's benches (hold, noise, side states) |
 | `cells/CELL/` | `spec.toml` and `layout.py` of each cell |
 | `rules/relaxed_rules.csv` | the relaxed rule table |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, compared with rebuilt ones by `signoff` |

@@ -69,7 +69,7 @@ The mean is taken over the Liberty leakage states of each corner, and the worst 
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
-## 6. Restore proof
+## 6. Sign-off rows
 
 The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_conb_1, one line for each condition. Mismatch samples at one condition share a line. The limit is the row's own, and signoff's report.json holds the verdict.
 

@@ -36,8 +36,8 @@ The pins are listed in subcircuit order. Capacitance is the Liberty pin capacita
 | Pin  | Direction | Use    | Capacitance tt (pF) | Capacitance ss (pF) |
 |------|-----------|--------|---------------------|---------------------|
 | A    | input     | signal | 0.002728            | 0.002695            |
-| B    | input     | signal | 0.002859            | 0.002827            |
-| CIN  | input     | signal | 0.002754            | 0.002722            |
+| B    | input     | signal | 0.002860            | 0.002827            |
+| CIN  | input     | signal | 0.002755            | 0.002722            |
 | VGND | inout     | ground |                     |                     |
 | VNB  | inout     | ground |                     |                     |
 | VPB  | inout     | power  |                     |                     |
@@ -76,12 +76,12 @@ Every figure is taken at an input slew of 0.1 ns and a load of 0.008 pF, which i
 | B to COUT   | positive unate | ss     | 1.068           | 1.162           | 0.1361               | 0.1428               | 0.1552               |
 | CIN to COUT | positive unate | tt     | 0.2897          | 0.4312          | 0.09558              | 0.09010              | 0.1315               |
 | CIN to COUT | positive unate | ss     | 0.4501          | 0.6815          | 0.1311               | 0.1414               | 0.1072               |
-| A to SUM    | non unate      | tt     | 0.5456          | 0.5787          | 0.1179               | 0.09737              | 0.1814               |
-| A to SUM    | non unate      | ss     | 0.8803          | 0.9707          | 0.1822               | 0.1505               | 0.1505               |
-| B to SUM    | non unate      | tt     | 0.4787          | 0.5149          | 0.1182               | 0.09557              | 0.1874               |
-| B to SUM    | non unate      | ss     | 0.8098          | 0.9039          | 0.1812               | 0.1501               | 0.1521               |
-| CIN to SUM  | non unate      | tt     | 0.3570          | 0.4426          | 0.1118               | 0.09372              | 0.09518              |
-| CIN to SUM  | non unate      | ss     | 0.5511          | 0.7033          | 0.1575               | 0.1471               | 0.07808              |
+| A to SUM    | non unate      | tt     | 0.5456          | 0.5787          | 0.1257               | 0.09778              | 0.1814               |
+| A to SUM    | non unate      | ss     | 0.8803          | 0.9705          | 0.1822               | 0.1512               | 0.1505               |
+| B to SUM    | non unate      | tt     | 0.4786          | 0.5150          | 0.1252               | 0.09706              | 0.1874               |
+| B to SUM    | non unate      | ss     | 0.8097          | 0.9036          | 0.1814               | 0.1512               | 0.1521               |
+| CIN to SUM  | non unate      | tt     | 0.3570          | 0.4427          | 0.1119               | 0.09435              | 0.09517              |
+| CIN to SUM  | non unate      | ss     | 0.5511          | 0.7037          | 0.1577               | 0.1486               | 0.07811              |
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
@@ -133,19 +133,19 @@ The figures are given below. Each row names the Liberty file it is read from.
 | A to SUM    | tt     | etm_fa_1              | 0.5456          | 0.5787          | 0.1814               | etm_tt_025C_1v80.lib              |
 | A to SUM    | tt     | sky130_fd_sc_hd__fa_1 | 0.5835          | 0.5244          | 0.02388              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | A to SUM    | tt     | sky130_fd_sc_hs__fa_1 | 0.3239          | 0.2657          | 0.1034               | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| A to SUM    | ss     | etm_fa_1              | 0.8803          | 0.9707          | 0.1505               | etm_ss_100C_1v60.lib              |
+| A to SUM    | ss     | etm_fa_1              | 0.8803          | 0.9705          | 0.1505               | etm_ss_100C_1v60.lib              |
 | A to SUM    | ss     | sky130_fd_sc_hd__fa_1 | 1.201           | 1.150           | 0.01483              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | A to SUM    | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
-| B to SUM    | tt     | etm_fa_1              | 0.4787          | 0.5149          | 0.1874               | etm_tt_025C_1v80.lib              |
+| B to SUM    | tt     | etm_fa_1              | 0.4786          | 0.5150          | 0.1874               | etm_tt_025C_1v80.lib              |
 | B to SUM    | tt     | sky130_fd_sc_hd__fa_1 | 0.5540          | 0.5055          | 0.02352              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | B to SUM    | tt     | sky130_fd_sc_hs__fa_1 | 0.3274          | 0.2681          | 0.1089               | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| B to SUM    | ss     | etm_fa_1              | 0.8098          | 0.9039          | 0.1521               | etm_ss_100C_1v60.lib              |
+| B to SUM    | ss     | etm_fa_1              | 0.8097          | 0.9036          | 0.1521               | etm_ss_100C_1v60.lib              |
 | B to SUM    | ss     | sky130_fd_sc_hd__fa_1 | 1.132           | 1.097           | 0.01447              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | B to SUM    | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
-| CIN to SUM  | tt     | etm_fa_1              | 0.3570          | 0.4426          | 0.09518              | etm_tt_025C_1v80.lib              |
+| CIN to SUM  | tt     | etm_fa_1              | 0.3570          | 0.4427          | 0.09517              | etm_tt_025C_1v80.lib              |
 | CIN to SUM  | tt     | sky130_fd_sc_hd__fa_1 | 0.5314          | 0.4819          | 0.02372              | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | CIN to SUM  | tt     | sky130_fd_sc_hs__fa_1 | 0.2950          | 0.2602          | 0.1033               | sky130_fd_sc_hs__tt_025C_1v80.lib |
-| CIN to SUM  | ss     | etm_fa_1              | 0.5511          | 0.7033          | 0.07808              | etm_ss_100C_1v60.lib              |
+| CIN to SUM  | ss     | etm_fa_1              | 0.5511          | 0.7037          | 0.07811              | etm_ss_100C_1v60.lib              |
 | CIN to SUM  | ss     | sky130_fd_sc_hd__fa_1 | 1.085           | 1.069           | 0.01457              | sky130_fd_sc_hd__ss_100C_1v60.lib |
 | CIN to SUM  | ss     | sky130_fd_sc_hs__fa_1 | not available   | not available   | not available        | none                              |
 
@@ -160,36 +160,60 @@ The mean is taken over the Liberty leakage states of each corner, and the worst 
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
-## 6. Restore proof
+## 6. Sign-off rows
 
 The table gives the [[spec]] rows of signoff/etchmargin.toml about etm_fa_1, one line for each condition. Mismatch samples at one condition share a line. The limit is the row's own, and signoff's report.json holds the verdict.
 
-| Row                     | Limit            | Condition | Values | Least      | Greatest   | Unit  | Netlist |
-|-------------------------|------------------|-----------|--------|------------|------------|-------|---------|
-| fa_sum_settle           | at most 0.1 VDD  | tt        | 1      | 8.8019e-07 | 8.8019e-07 | VDD   | layout  |
-| fa_sum_settle           | at most 0.1 VDD  | ss        | 1      | 2.2026e-05 | 2.2026e-05 | VDD   | layout  |
-| fa_sum_settle_mismatch  | at most 0.1 VDD  | tt        | 30     | 7.1179e-07 | 1.2602e-06 | VDD   | layout  |
-| fa_cout_settle          | at most 0.1 VDD  | tt        | 1      | 1.0192e-06 | 1.0192e-06 | VDD   | layout  |
-| fa_cout_settle          | at most 0.1 VDD  | ss        | 1      | 3.4299e-05 | 3.4299e-05 | VDD   | layout  |
-| fa_cout_settle_mismatch | at most 0.1 VDD  | tt        | 30     | 8.2809e-07 | 1.5336e-06 | VDD   | layout  |
-| fa_static               | at most 1e-09 A  | tt        | 1      | 4.5114e-11 | 4.5114e-11 | A     | layout  |
-| fa_static               | at most 1e-09 A  | ss        | 1      | 2.7217e-10 | 2.7217e-10 | A     | layout  |
-| fa_sum_nm_low           | at least 0.3 VDD | tt        | 1      | 0.4792     | 0.4792     | VDD   | layout  |
-| fa_sum_nm_low           | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD   | layout  |
-| fa_sum_nm_high          | at least 0.3 VDD | tt        | 1      | 0.4847     | 0.4847     | VDD   | layout  |
-| fa_sum_nm_high          | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD   | layout  |
-| fa_cout_nm_low          | at least 0.3 VDD | tt        | 1      | 0.4931     | 0.4931     | VDD   | layout  |
-| fa_cout_nm_low          | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD   | layout  |
-| fa_cout_nm_high         | at least 0.3 VDD | tt        | 1      | 0.482      | 0.482      | VDD   | layout  |
-| fa_cout_nm_high         | at least 0.3 VDD | ss        | 1      | 0.4484     | 0.4484     | VDD   | layout  |
-| fa_cout_hold            | at most 1 bound  | tt        | 1      | 0          | 0          | bound | layout  |
-| fa_cout_hold            | at most 1 bound  | ss        | 1      | 0          | 0          | bound | layout  |
-| fa_sum_hold             | at most 1 bound  | tt        | 1      | 0          | 0          | bound | layout  |
-| fa_sum_hold             | at most 1 bound  | ss        | 1      | 0          | 0          | bound | layout  |
-| fa_cout_hold_peak       | at most 0.5 VDD  | tt        | 1      | 0.18974    | 0.18974    | VDD   | layout  |
-| fa_cout_hold_peak       | at most 0.5 VDD  | ss        | 1      | 0.023833   | 0.023833   | VDD   | layout  |
-| fa_sum_hold_peak        | at most 0.5 VDD  | tt        | 1      | 0          | 0          | VDD   | layout  |
-| fa_sum_hold_peak        | at most 0.5 VDD  | ss        | 1      | 0          | 0          | VDD   | layout  |
+| Row                               | Limit            | Condition | Values | Least      | Greatest   | Unit  | Netlist |
+|-----------------------------------|------------------|-----------|--------|------------|------------|-------|---------|
+| fa_sum_settle                     | at most 0.1 VDD  | tt        | 1      | 8.8019e-07 | 8.8019e-07 | VDD   | layout  |
+| fa_sum_settle                     | at most 0.1 VDD  | ss        | 1      | 2.2026e-05 | 2.2026e-05 | VDD   | layout  |
+| fa_sum_settle_mismatch            | at most 0.1 VDD  | tt        | 30     | 7.1179e-07 | 1.2602e-06 | VDD   | layout  |
+| fa_cout_settle                    | at most 0.1 VDD  | tt        | 1      | 1.0192e-06 | 1.0192e-06 | VDD   | layout  |
+| fa_cout_settle                    | at most 0.1 VDD  | ss        | 1      | 3.4299e-05 | 3.4299e-05 | VDD   | layout  |
+| fa_cout_settle_mismatch           | at most 0.1 VDD  | tt        | 30     | 8.2809e-07 | 1.5336e-06 | VDD   | layout  |
+| fa_static                         | at most 1e-09 A  | tt        | 1      | 4.5114e-11 | 4.5114e-11 | A     | layout  |
+| fa_static                         | at most 1e-09 A  | ss        | 1      | 2.7217e-10 | 2.7217e-10 | A     | layout  |
+| fa_sum_nm_low                     | at least 0.3 VDD | tt        | 1      | 0.4792     | 0.4792     | VDD   | layout  |
+| fa_sum_nm_low                     | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD   | layout  |
+| fa_sum_nm_high                    | at least 0.3 VDD | tt        | 1      | 0.4847     | 0.4847     | VDD   | layout  |
+| fa_sum_nm_high                    | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD   | layout  |
+| fa_cout_nm_low                    | at least 0.3 VDD | tt        | 1      | 0.4931     | 0.4931     | VDD   | layout  |
+| fa_cout_nm_low                    | at least 0.3 VDD | ss        | 1      | 0.4516     | 0.4516     | VDD   | layout  |
+| fa_cout_nm_high                   | at least 0.3 VDD | tt        | 1      | 0.482      | 0.482      | VDD   | layout  |
+| fa_cout_nm_high                   | at least 0.3 VDD | ss        | 1      | 0.4484     | 0.4484     | VDD   | layout  |
+| fa_cout_hold                      | at most 1 bound  | tt        | 1      | 0          | 0          | bound | layout  |
+| fa_cout_hold                      | at most 1 bound  | ss        | 1      | 0          | 0          | bound | layout  |
+| fa_sum_hold                       | at most 1 bound  | tt        | 1      | 0          | 0          | bound | layout  |
+| fa_sum_hold                       | at most 1 bound  | ss        | 1      | 0          | 0          | bound | layout  |
+| fa_cout_hold_peak                 | at most 0.5 VDD  | tt        | 1      | 0.18974    | 0.18974    | VDD   | layout  |
+| fa_cout_hold_peak                 | at most 0.5 VDD  | ss        | 1      | 0.023833   | 0.023833   | VDD   | layout  |
+| fa_sum_hold_peak                  | at most 0.5 VDD  | tt        | 1      | 0          | 0          | VDD   | layout  |
+| fa_sum_hold_peak                  | at most 0.5 VDD  | ss        | 1      | 0          | 0          | VDD   | layout  |
+| fa_sum_a_cell_rise_states         | at most 1 bound  | tt        | 1      | 0.0010056  | 0.0010056  | bound | layout  |
+| fa_sum_a_cell_rise_states         | at most 1 bound  | ss        | 1      | 0.0038193  | 0.0038193  | bound | layout  |
+| fa_sum_a_cell_fall_states         | at most 1 bound  | tt        | 1      | 0.0024611  | 0.0024611  | bound | layout  |
+| fa_sum_a_cell_fall_states         | at most 1 bound  | ss        | 1      | 0.0053567  | 0.0053567  | bound | layout  |
+| fa_sum_a_rise_transition_states   | at most 1 bound  | tt        | 1      | 0.13288    | 0.13288    | bound | layout  |
+| fa_sum_a_rise_transition_states   | at most 1 bound  | ss        | 1      | 0.045865   | 0.045865   | bound | layout  |
+| fa_sum_a_fall_transition_states   | at most 1 bound  | tt        | 1      | 0.084198   | 0.084198   | bound | layout  |
+| fa_sum_a_fall_transition_states   | at most 1 bound  | ss        | 1      | 0.095541   | 0.095541   | bound | layout  |
+| fa_sum_b_cell_rise_states         | at most 1 bound  | tt        | 1      | 0.0071964  | 0.0071964  | bound | layout  |
+| fa_sum_b_cell_rise_states         | at most 1 bound  | ss        | 1      | 0.062607   | 0.062607   | bound | layout  |
+| fa_sum_b_cell_fall_states         | at most 1 bound  | tt        | 1      | 0.0032159  | 0.0032159  | bound | layout  |
+| fa_sum_b_cell_fall_states         | at most 1 bound  | ss        | 1      | 0.0072571  | 0.0072571  | bound | layout  |
+| fa_sum_b_rise_transition_states   | at most 1 bound  | tt        | 1      | 0.034484   | 0.034484   | bound | layout  |
+| fa_sum_b_rise_transition_states   | at most 1 bound  | ss        | 1      | 0.031874   | 0.031874   | bound | layout  |
+| fa_sum_b_fall_transition_states   | at most 1 bound  | tt        | 1      | 0.16231    | 0.16231    | bound | layout  |
+| fa_sum_b_fall_transition_states   | at most 1 bound  | ss        | 1      | 0.14334    | 0.14334    | bound | layout  |
+| fa_sum_cin_cell_rise_states       | at most 1 bound  | tt        | 1      | 0.0018711  | 0.0018711  | bound | layout  |
+| fa_sum_cin_cell_rise_states       | at most 1 bound  | ss        | 1      | 0.0015173  | 0.0015173  | bound | layout  |
+| fa_sum_cin_cell_fall_states       | at most 1 bound  | tt        | 1      | 0.0038859  | 0.0038859  | bound | layout  |
+| fa_sum_cin_cell_fall_states       | at most 1 bound  | ss        | 1      | 0.0098675  | 0.0098675  | bound | layout  |
+| fa_sum_cin_rise_transition_states | at most 1 bound  | tt        | 1      | 0.05574    | 0.05574    | bound | layout  |
+| fa_sum_cin_rise_transition_states | at most 1 bound  | ss        | 1      | 0.030971   | 0.030971   | bound | layout  |
+| fa_sum_cin_fall_transition_states | at most 1 bound  | tt        | 1      | 0.13414    | 0.13414    | bound | layout  |
+| fa_sum_cin_fall_transition_states | at most 1 bound  | ss        | 1      | 0.19099    | 0.19099    | bound | layout  |
 
 Source: signoff run signoff/etchmargin.toml, spec/values.csv.
 

@@ -51,9 +51,9 @@ The mean is taken over the Liberty leakage states of each corner, and the worst 
 
 Source: Liberty lib/etm_tt_025C_1v80.lib and lib/etm_ss_100C_1v60.lib, made by python -m etchmargin characterise.
 
-## 6. Restore proof
+## 6. Sign-off rows
 
-build/signoff/etchmargin/spec/values.csv holds no row about etm_tap_1, so the cell has no restore proof figures.
+build/signoff/etchmargin/spec/values.csv holds no row about etm_tap_1, so the cell has no sign-off row figures.
 
 Source: signoff run signoff/etchmargin.toml, spec/values.csv.
 

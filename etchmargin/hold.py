@@ -480,6 +480,15 @@ DETAILS_HEADER = ("cell,load_ff,state,input,edge,output,edge_ns,slew_ns,liberty_
 
 # ---- command line ----------------------------------------------------------
 
+def add_library(text, libraries):
+    """Take CORNER=LIBERTY into libraries; False for a malformed or repeated corner."""
+    corner, equals, path = text.partition("=")
+    if not equals or not corner or not path or corner in libraries:
+        return False
+    libraries[corner] = path
+    return True
+
+
 def parse(arguments):
     """(deck, {corner: Liberty path}), or None for a command line that is not understood."""
     deck, libraries = None, {}
@@ -487,10 +496,8 @@ def parse(arguments):
     while words:
         word = words.pop(0)
         if word == "--lib" and words:
-            corner, equals, path = words.pop(0).partition("=")
-            if not equals or not corner or not path or corner in libraries:
+            if not add_library(words.pop(0), libraries):
                 return None
-            libraries[corner] = path
         elif not word.startswith("-") and deck is None:
             deck = word
         else:

@@ -17,7 +17,7 @@ from pathlib import Path
 
 from etchmargin import arcs as cellarcs, characterise, spec as cellspec, timing
 from etchmargin.errors import BuildError
-from etchmargin.hold import Library
+from etchmargin.hold import Library, add_library
 from etchmargin.output import write_text
 
 USAGE   = ("usage: python -m etchmargin.sidestates CELL --output PIN [--output PIN ...] "
@@ -163,10 +163,8 @@ def parse(arguments):
     while words:
         word = words.pop(0)
         if word == "--lib" and words:
-            corner, equals, path = words.pop(0).partition("=")
-            if not equals or not corner or not path or corner in libraries:
+            if not add_library(words.pop(0), libraries):
                 return None
-            libraries[corner] = path
         elif word == "--output" and words:
             name = words.pop(0)
             if not name or name.startswith("-") or name in outputs:

@@ -310,41 +310,42 @@ shown, the overrun stands in ``signoff/pending`` as
 A fresh clone with the shared folder beside it is run as ``env -i
 HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run``, with other work
 on the machine's other cores. The stages, from the times that CI prints,
-are given below for three such runs. The runs of commits cc1da56 and
-9f66f36 were made on an 8-core AMD EPYC machine, and that of commit 3dff7db
+are given below for three such runs. The runs of commits 9f66f36 and
+a39161c were made on an 8-core AMD EPYC machine, and that of commit 3dff7db
 on an 8-core Intel Xeon at 2.00 GHz, where every ngspice job of the
 characterisation took two to four times as long (etm_fa_1 460 s at tt
 against 124 s, a model load 19 s against 5 to 6 s). Commit 3dff7db adds
 the hold bench to the spec group and its planted fault to the faults
-check. Each run exited 0 with SIGNOFF PASS.
+check, and a39161c adds the side-state bench to the spec group. Each run
+exited 0 with SIGNOFF PASS.
 
 ====================================  ============  ============  ============
-stage                                 cc1da56       9f66f36       3dff7db
+stage                                 9f66f36       3dff7db       a39161c
 ====================================  ============  ============  ============
-install                               1 min 19 s    1 min 06 s    1 min 52 s
-pytest                                1 min 17 s    1 min 14 s    2 min 26 s
-                                      (998          (1,108        (1,203
+install                               1 min 06 s    1 min 52 s    1 min 10 s
+pytest                                1 min 14 s    2 min 26 s    1 min 40 s
+                                      (1,108        (1,203        (1,256
                                       passed)       passed)       passed)
-tech, layout and own checks           1 min 58 s    1 min 30 s    3 min 05 s
-                                                    (relaxed      (relaxed
-                                                    1 min 19 s)   2 min 48 s)
-netlist, abstract, mag, synth,        16 s          14 s          27 s
+tech, layout and own checks           1 min 30 s    3 min 05 s    2 min 02 s
+                                      (relaxed      (relaxed      (relaxed
+                                      1 min 19 s)   2 min 48 s)   1 min 42 s)
+netlist, abstract, mag, synth,        14 s          27 s          18 s
 extract
-characterisation, ``--jobs 4``        17 min 26 s   4 min 17 s    7 min 52 s
-block place and route, beside         2 min 03 s    2 min 16 s    3 min 16 s
+characterisation, ``--jobs 4``        4 min 17 s    7 min 52 s    5 min 36 s
+block place and route, beside         2 min 16 s    3 min 16 s    2 min 09 s
 characterisation
-signoff run                           11 min 36 s   4 min 22 s    12 min 45 s
-                                                    (spec 203 s,  (spec 485 s,
-                                                    arcs 86 s,    faults 278 s,
-                                                    faults 58 s,  arcs 208 s,
-                                                    logic 44 s)   logic 95 s)
-total                                 34 min 04 s   12 min 54 s   28 min 42 s
+signoff run                           4 min 22 s    12 min 45 s   8 min 25 s
+                                      (spec 203 s,  (spec 485 s,  (spec 346 s,
+                                      arcs 86 s,    faults 278 s, faults 159 s,
+                                      faults 58 s,  arcs 208 s,   arcs 101 s,
+                                      logic 44 s)   logic 95 s)   logic 57 s)
+total                                 12 min 54 s   28 min 42 s   19 min 18 s
 ====================================  ============  ============  ============
 
 With the three cells not drawn yet, characterisation would take about
-2,190 job-seconds more (section 7.3), about 18 minutes on two cores, and
+2,620 job-seconds more (section 7.3), about 22 minutes on two cores, and
 the restore proof benches would take about 46 minutes more (Restore proof
-benches, section 3), so the whole CI would come to about 77 minutes
+benches, section 3), so the whole CI would come to about 87 minutes
 against the 45 minutes that the specification allows it. Both overruns
 stand in ``signoff/pending`` (``etm:ci:characterise_time`` and
 ``etm:ci:restore_time``). These estimates come from the AMD EPYC runs. The

@@ -411,6 +411,21 @@ def test_missing_or_garbled_netlist_fails(scratch, netlist, words):
     assert_no_library(scratch)
 
 
+@pytest.mark.parametrize("first", [True, False])
+def test_a_netlist_of_several_cells_is_searched_only_when_asked(tmp_path, first):
+    other = NETLIST.replace("etm_inv_1", "nokit_inv_1")
+    path = tmp_path / "cells.spice"
+    path.write_text(other + NETLIST)
+    if first:
+        with pytest.raises(BuildError, match="holds subcircuit nokit_inv_1"):
+            characterise.ports("etm_inv_1", INVERTER, path, "etm_inv_1 at tt", first=first)
+    else:
+        assert characterise.ports("etm_inv_1", INVERTER, path, "etm_inv_1 at tt", first=first) == PINS
+        path.write_text(other)
+        with pytest.raises(BuildError, match="holds no subcircuit etm_inv_1"):
+            characterise.ports("etm_inv_1", INVERTER, path, "etm_inv_1 at tt", first=first)
+
+
 def test_unparsed_measure_fails(scratch, monkeypatch):
     (scratch / "extracted" / "etm_inv_1.spice").write_text(NETLIST)
     stale_libraries(scratch)

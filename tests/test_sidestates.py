@@ -218,9 +218,9 @@ def test_netlist_without_the_cell_fails(tmp_path, capsys):
 
 
 def cut_library(tmp_path, old, new):
-    """The library with the first old after the SUM pin of etm_fa_1, or in its header, made new."""
+    """The library with the first old after the SUM pin of etm_fa_1, or of its header for a threshold, made new."""
     text = LIBRARY.read_text()
-    start = text.index('pin ("SUM")', text.index('cell ("etm_fa_1")')) if "related_pin" in old else 0
+    start = text.index('pin ("SUM")', text.index('cell ("etm_fa_1")')) if "threshold" not in old else 0
     at = text.index(old, start)
     path = tmp_path / "cut.lib"
     path.write_text(text[:at] + new + text[at + len(old):])
@@ -235,6 +235,12 @@ def test_liberty_the_bench_cannot_compare_fails(tmp_path, capsys, old, new, frag
     library = cut_library(tmp_path, old, new)
     assert run_main(tmp_path, table_runner(Library(LIBRARY)), library) == 1
     assert fragment in capsys.readouterr().err
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    library = cut_library(tmp_path, "rise_transition (", "rise_transition_gone (")
+    assert run_main(tmp_path, table_runner(Library(LIBRARY)), library) == 1
+    assert "arc A to SUM has 0 rise_transition tables, not one" in capsys.readouterr().err
 
 
 def test_missing_liberty_fails(tmp_path, capsys):

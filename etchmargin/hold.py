@@ -480,31 +480,40 @@ DETAILS_HEADER = ("cell,load_ff,state,input,edge,output,edge_ns,slew_ns,liberty_
 
 # ---- command line ----------------------------------------------------------
 
-def add_library(text, libraries):
-    """Take CORNER=LIBERTY into libraries; False for a malformed or repeated corner."""
-    corner, equals, path = text.partition("=")
-    if not equals or not corner or not path or corner in libraries:
-        return False
-    libraries[corner] = path
-    return True
+def command_line(arguments, options=()):
+    """(word, {option: [values]}, {corner: Liberty path}) of a bench script, or None.
+
+    One word stands without a dash. --lib CORNER=LIBERTY gives at least one
+    corner and each named option at least one value, every value once.
+    """
+    word, found, libraries = None, {name: [] for name in options}, {}
+    words = list(arguments)
+    while words:
+        item = words.pop(0)
+        if item in ("--lib", *options) and words and words[0] and not words[0].startswith("-"):
+            value = words.pop(0)
+            if item != "--lib":
+                if value in found[item]:
+                    return None
+                found[item].append(value)
+                continue
+            corner, equals, path = value.partition("=")
+            if not equals or not corner or not path or corner in libraries:
+                return None
+            libraries[corner] = path
+        elif not item.startswith("-") and word is None:
+            word = item
+        else:
+            return None
+    if word is None or not libraries or not all(found.values()):
+        return None
+    return word, found, libraries
 
 
 def parse(arguments):
     """(deck, {corner: Liberty path}), or None for a command line that is not understood."""
-    deck, libraries = None, {}
-    words = list(arguments)
-    while words:
-        word = words.pop(0)
-        if word == "--lib" and words:
-            if not add_library(words.pop(0), libraries):
-                return None
-        elif not word.startswith("-") and deck is None:
-            deck = word
-        else:
-            return None
-    if deck is None or not libraries:
-        return None
-    return deck, libraries
+    found = command_line(arguments)
+    return None if found is None else (found[0], found[2])
 
 
 def main(arguments=(), environment=None):

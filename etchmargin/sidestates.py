@@ -15,9 +15,9 @@ import os
 import sys
 from pathlib import Path
 
-from etchmargin import arcs as cellarcs, characterise, spec as cellspec, timing
+from etchmargin import arcs as cellarcs, characterise, decks, spec as cellspec, timing
 from etchmargin.errors import BuildError
-from etchmargin.hold import Library, add_library
+from etchmargin.hold import Library, command_line
 from etchmargin.output import write_text
 
 USAGE   = ("usage: python -m etchmargin.sidestates CELL --output PIN [--output PIN ...] "
@@ -150,33 +150,19 @@ def run_arc(cell, spec, arcs, number, corner, header, netlist, pins, folder):
 
 
 def figure_name(cell, arc, kind):
-    short = cell.removeprefix("etm_").rsplit("_", 1)[0]
-    return f"{short}_{arc.pin}_{arc.related}_{kind}_ratio".lower()
+    """The printed name of a figure, led by the cell's prefix of the CPL bench decks."""
+    prefixes = {name: prefix for prefix, name in decks.CPL_CELLS}
+    if cell not in prefixes:
+        raise BuildError(f"{cell} is no CPL cell of the bench decks, so its figures have no prefix")
+    return f"{prefixes[cell]}_{arc.pin}_{arc.related}_{kind}_ratio".lower()
 
 
 # ---- command line ------------------------------------------------------------
 
 def parse(arguments):
     """(cell, [outputs], {corner: Liberty path}), or None for a command line that is not understood."""
-    cell, outputs, libraries = None, [], {}
-    words = list(arguments)
-    while words:
-        word = words.pop(0)
-        if word == "--lib" and words:
-            if not add_library(words.pop(0), libraries):
-                return None
-        elif word == "--output" and words:
-            name = words.pop(0)
-            if not name or name.startswith("-") or name in outputs:
-                return None
-            outputs.append(name)
-        elif not word.startswith("-") and cell is None:
-            cell = word
-        else:
-            return None
-    if cell is None or not outputs or not libraries:
-        return None
-    return cell, outputs, libraries
+    found = command_line(arguments, ("--output",))
+    return None if found is None else (found[0], found[1]["--output"], found[2])
 
 
 def corner_of(environment):

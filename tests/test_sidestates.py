@@ -142,6 +142,8 @@ def test_unknown_output_fails(outputs, fragment):
 def test_figure_names():
     number, arc = adder_arc("CIN")
     assert sidestates.figure_name("etm_fa_1", arc, "rise_transition") == "fa_sum_cin_rise_transition_ratio"
+    with pytest.raises(BuildError, match="nokit_fa_1 is no CPL cell"):
+        sidestates.figure_name("nokit_fa_1", arc, "rise_transition")
 
 
 def test_deck_loads_signoffs_header_and_netlist():
@@ -253,6 +255,7 @@ def test_missing_liberty_fails(tmp_path, capsys):
     ["etm_fa_1", "--output", "SUM", "--output", "SUM", "--lib", "tt=x.lib"],
     ["etm_fa_1", "--output", "SUM", "--lib", "tt"], ["etm_fa_1", "--output", "SUM", "--lib", "tt=a", "--lib", "tt=b"],
     ["etm_fa_1", "--output", "SUM", "--lib", "tt=x.lib", "--jobs", "2"],
+    ["etm_fa_1", "--output", "--lib", "tt=x.lib"], ["etm_fa_1", "etm_ha_1", "--output", "SUM", "--lib", "tt=x.lib"],
 ])
 def test_unknown_command_line_is_refused(capsys, arguments):
     assert sidestates.main(arguments, {}) == 2
